@@ -1,0 +1,46 @@
+# snesense: the index of what can be run. `make help` lists the targets.
+# Tools the project needs on PATH: ngspice (45), signoff (the project's sign-off), python3 (3.11).
+# Python packages (numpy, pytest, matplotlib) go into .venv, which every target makes first.
+
+VENV   := .venv
+PY     := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+CONFIG := signoff/snesense.toml
+BENCH  ?= channel
+CORNER ?= tt
+RUNDIR := build/signoff/snesense.sim.channel/spec/channel
+
+.PHONY: help setup run test pytest signoff sim gmid clean
+
+help:            ## this list
+	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 17
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+setup: $(VENV)/.done  ## make .venv with the Python packages the project imports
+
+run: setup       ## the main job: the channel at tt on its default staircase; figures and build/channel_tt.png
+	signoff sim $(CONFIG) channel --corner tt
+	$(PY) measure/channel.py $(RUNDIR)/tt_vincm_0.6/channel.dat --png build/channel_tt.png
+	@echo "wrote build/channel_tt.png"
+
+test: pytest signoff  ## all tests: the measurement scripts' tests, then signoff run on each configuration
+
+pytest: setup    ## the Python tests (measurement scripts)
+	$(PY) -m pytest -q tests
+
+signoff: setup   ## signoff run on every configuration in signoff/ (its last line is the verdict)
+	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c; done
+
+sim: setup       ## one bench at one corner while designing: make sim BENCH=loop CORNER=tt
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+gmid: setup      ## gm/ID tables of sg13_lv_nmos/pmos at the five corners (build/gmid) and docs/gmid_*.png
+	$(PY) sizing/gmid.py --plots
+
+clean:           ## remove build/
+	rm -rf build

@@ -1,0 +1,58 @@
+* snesense_bias: bias generator from the bench's 10 uA reference (IREF sinks it into a
+* diode-connected NMOS): VBP for every PMOS source, VBPC for the PMOS cascodes (self-biased
+* wide-swing stack), VBN and VBREF for the folding sinks and the CMFB reference, VCMI for the
+* OTA input common mode (tracks the pair: VDD - Vsg(pair replica) - I*R), IBUF for the buffers.
+* Ports: VDD VSS IREF VBP VBPC VBN VBREF VCMI IBUF BUF_EN
+* Budget: <= 70 uA (60 uA from VDD in normal mode, 65 uA with BUF_EN, at tt).
+* Start-up: every branch is forced by a mirror of the IREF diode; there is no self-biased
+* loop and so no zero-current state: the branches start as soon as IREF and VDD are both up,
+* in either order (benches/startup.sp).
+.subckt snesense_bias VDD VSS IREF VBP VBPC VBN VBREF VCMI IBUF BUF_EN
+* IREF diode: 10 uA at W/L = 4/2 um, the unit of every NMOS mirror here (L = 2 um like the
+* folding sinks, so VBN and VBREF copies scale 7:1 into 70 uA sink halves)
+XMN0 IREF IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=1
+* --- VBP: PMOS diode at 1 uA/um, L = 1.5 um, the density of the OTA tail and sources
+XMN1 VBP IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=1
+XMP0 VBP VBP VDD VDD sg13_lv_pmos w=10u l=1.5u ng=1
+* --- VBN and VBREF: copies of the sink gate, each through its own PMOS mirror (keeps CMFB and
+* switch kicks off the IREF node). Each NMOS unit sits at the OTA's folding-node voltage: a
+* cascode (2 uA/um, L = 1 um, as in the OTA) regulated by a replica of the OTA's cascode
+* regulator (W/L = 4/1 um at 5 uA) holds its drain at that regulator's Vgs, as the OTA's
+* regulators hold the folding nodes; so the sinks and their bias units see the same Vds and
+* VBREF is the CMFB half's true operating gate voltage (F5; it steers half the sink)
+XMP1 VBN VBP VDD VDD sg13_lv_pmos w=10u l=1.5u ng=1
+XMN2C VBN vbn_g vbn_d VSS sg13_lv_nmos w=5u l=1u ng=1
+XMN2 vbn_d VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1
+XMA2 vbn_g vbn_d VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XML2 vbn_g VBP VDD VDD sg13_lv_pmos w=5u l=1.5u ng=1
+XMP2 VBREF VBP VDD VDD sg13_lv_pmos w=10u l=1.5u ng=1
+XMN3C VBREF vbr_g vbr_d VSS sg13_lv_nmos w=5u l=1u ng=1
+XMN3 vbr_d VBREF VSS VSS sg13_lv_nmos w=4u l=2u ng=1
+XMA3 vbr_g vbr_d VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XML3 vbr_g VBP VDD VDD sg13_lv_pmos w=5u l=1.5u ng=1
+* --- VBPC: self-biased wide-swing stack at 10 uA; the upper device (gate on VBPC, triode)
+* drops the Vsd that the OTA's branch sources get (~0.25 V at tt, Vsd,sat 0.19 V); the lower
+* one is a replica of the PMOS cascode at its density (2 uA/um, L = 0.5 um)
+XMP3 vbpc_s VBPC VDD VDD sg13_lv_pmos w=1.5u l=1.5u ng=1
+XMP4 VBPC VBPC vbpc_s VDD sg13_lv_pmos w=5u l=0.5u ng=1
+XMN4 VBPC IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=1
+* --- VCMI: 10 uA through R (rhigh, 38 kOhm) then a replica of one input-pair device at the
+* pair's density (0.625 uA/um, L = 0.3 um, bulk on its source as in the OTA). The tail then
+* sits I*R = 0.38 V below VDD: >= 50 mV above its Vsd,sat (F8); VCMI ~0.37 V at tt
+XRCM VDD vcmi_s VSS rhigh w=0.5u l=12.75u
+XMP5 VCMI VCMI vcmi_s vcmi_s sg13_lv_pmos w=16u l=0.3u ng=2
+XMN5 VCMI IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=1
+* --- IBUF: 5 uA into the buffers' reference diode (W/L = 2/2 um) while BUF_EN; pulled to VSS
+* otherwise, so the buffers draw nothing
+XINV BUF_ENB BUF_EN VDD VSS sg13g2_inv_1
+XMP6 ibuf_s VBP VDD VDD sg13_lv_pmos w=5u l=1.5u ng=1
+XMP7 IBUF BUF_ENB ibuf_s VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMN6 IBUF IBUF VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XMN7 IBUF BUF_ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* --- decoupling of the bias lines against switching kicks (cap_cmim, ~0.5 pF each)
+XCVBP VDD VBP cap_cmim w=18u l=18u
+XCVBN VBN VSS cap_cmim w=18u l=18u
+XCVBR VBREF VSS cap_cmim w=18u l=18u
+XCVPC VDD VBPC cap_cmim w=18u l=18u
+XCVCM VCMI VSS cap_cmim w=25u l=25u
+.ends snesense_bias

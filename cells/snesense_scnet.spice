@@ -1,0 +1,104 @@
+* snesense_scnet: the switched-capacitor gain-of-8 network of the channel: Cs, Cf, Cinj as
+* cap_cmim unit cells, switches S1..S6 and the Cinj drives as kit transistors, and the estimated
+* wire loads of its signal nets (kit cparasitic).
+* Ports: VDD VSS INP INN OUTP OUTN XP XN VCMI VCMREF PH1 PH1B PH1E PH2 PH2B S1NN S1NNB S1NT S1NTB
+*        INJ INJB BP BN CFP CFN
+* Budgets (architecture, switches; tt first cut): S1 Ron*Cs <= 25 ns, S2 Ron <= 1.5 kOhm,
+* S6 Ron*Cf <= 2 ns at ss_cold. BP, BN (bottom plates) and CFP, CFN (Cf's output plates) are
+* ports for the held-phase benches.
+.subckt snesense_scnet VDD VSS INP INN OUTP OUTN XP XN VCMI VCMREF PH1 PH1B PH1E PH2 PH2B
++ S1NN S1NNB S1NT S1NTB INJ INJB BP BN CFP CFN
+* --- Cs: 16 units of 250 fF (12.86 um square cap_cmim: 248 fF area + 2 fF edge) a side = 4.0 pF
+* (>= 4 pF); identical units with Cf keep Cs/Cf = 8 despite the MIM edge term (F9). Upper
+* plate (PLUS) on the OTA input X, lower plate (MINUS, more substrate parasitic) on the driven
+* bottom-plate node. Separate instances so that each unit draws its own mismatch.
+XCSP1 xp bp cap_cmim w=12.86u l=12.86u
+XCSP2 xp bp cap_cmim w=12.86u l=12.86u
+XCSP3 xp bp cap_cmim w=12.86u l=12.86u
+XCSP4 xp bp cap_cmim w=12.86u l=12.86u
+XCSP5 xp bp cap_cmim w=12.86u l=12.86u
+XCSP6 xp bp cap_cmim w=12.86u l=12.86u
+XCSP7 xp bp cap_cmim w=12.86u l=12.86u
+XCSP8 xp bp cap_cmim w=12.86u l=12.86u
+XCSP9 xp bp cap_cmim w=12.86u l=12.86u
+XCSP10 xp bp cap_cmim w=12.86u l=12.86u
+XCSP11 xp bp cap_cmim w=12.86u l=12.86u
+XCSP12 xp bp cap_cmim w=12.86u l=12.86u
+XCSP13 xp bp cap_cmim w=12.86u l=12.86u
+XCSP14 xp bp cap_cmim w=12.86u l=12.86u
+XCSP15 xp bp cap_cmim w=12.86u l=12.86u
+XCSP16 xp bp cap_cmim w=12.86u l=12.86u
+XCSN1 xn bn cap_cmim w=12.86u l=12.86u
+XCSN2 xn bn cap_cmim w=12.86u l=12.86u
+XCSN3 xn bn cap_cmim w=12.86u l=12.86u
+XCSN4 xn bn cap_cmim w=12.86u l=12.86u
+XCSN5 xn bn cap_cmim w=12.86u l=12.86u
+XCSN6 xn bn cap_cmim w=12.86u l=12.86u
+XCSN7 xn bn cap_cmim w=12.86u l=12.86u
+XCSN8 xn bn cap_cmim w=12.86u l=12.86u
+XCSN9 xn bn cap_cmim w=12.86u l=12.86u
+XCSN10 xn bn cap_cmim w=12.86u l=12.86u
+XCSN11 xn bn cap_cmim w=12.86u l=12.86u
+XCSN12 xn bn cap_cmim w=12.86u l=12.86u
+XCSN13 xn bn cap_cmim w=12.86u l=12.86u
+XCSN14 xn bn cap_cmim w=12.86u l=12.86u
+XCSN15 xn bn cap_cmim w=12.86u l=12.86u
+XCSN16 xn bn cap_cmim w=12.86u l=12.86u
+* --- Cf: 2 units a side = 0.5 pF, same unit cell; output plate cf[pn] switched by S4/S6
+XCFP1 xp cfp cap_cmim w=12.86u l=12.86u
+XCFP2 xp cfp cap_cmim w=12.86u l=12.86u
+XCFN1 xn cfn cap_cmim w=12.86u l=12.86u
+XCFN2 xn cfn cap_cmim w=12.86u l=12.86u
+* --- Cinj: a quarter unit (6.40 um square, 62.5 fF) a side, always on X; plate inj[pn]
+XCIP xp injp cap_cmim w=6.40u l=6.40u
+XCIN xn injn cap_cmim w=6.40u l=6.40u
+* --- S1: bottom-plate sampling switches, transmission gates at 0.6..1.0 V (vincm); Ron ~0.6 kOhm
+* at tt, 0.8 V: Ron*Cs ~2.4 ns << 25 ns budget (architecture, switches)
+XS1PN bp PH1 INP VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XS1PP bp PH1B INP VDD sg13_lv_pmos w=8u l=0.13u ng=2
+* S1n, normal mode: INN onto Cs_n in phi1 when TM_OFS = 0
+XS1NNN bn S1NN INN VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XS1NNP bn S1NNB INN VDD sg13_lv_pmos w=8u l=0.13u ng=2
+* S1n, test mode: INP onto Cs_n in phi1 when TM_OFS = 1 (zero differential input: the
+* channel's own offset)
+XS1NTN bn S1NT INP VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XS1NTP bn S1NTB INP VDD sg13_lv_pmos w=8u l=0.13u ng=2
+* --- S2: shorts the bottom plates in phi2 (in series with Cs during charge transfer, F2):
+* Ron ~0.3 kOhm at tt (budget 1.5 kOhm at ss_cold)
+XS2N bp PH2 bn VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XS2P bp PH2B bn VDD sg13_lv_pmos w=16u l=0.13u ng=4
+* --- S3: top plates to VCMI (~0.35 V) on the early phase, NMOS only (Vgs ~0.85 V at tt);
+* small, as its charge lands on X when it opens first
+XS3P xp PH1E VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XS3N xn PH1E VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* --- S4: Cf output plates to VCMREF in phi1 (no OTA current through it: F1)
+XS4PN cfp PH1 VCMREF VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XS4PP cfp PH1B VCMREF VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XS4NN cfn PH1 VCMREF VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XS4NP cfn PH1B VCMREF VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* --- S5: OUTP to OUTN in phi1 (zero differential at rest; the CMFB holds the CM)
+XS5N OUTP PH1 OUTN VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XS5P OUTP PH1B OUTN VDD sg13_lv_pmos w=4u l=0.13u ng=1
+* --- S6: Cf to the outputs in phi2, inside the loop: Ron*Cf ~0.6 ns at tt (budget 2 ns)
+XS6PN cfp PH2 OUTP VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XS6PP cfp PH2B OUTP VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XS6NN cfn PH2 OUTN VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XS6NP cfn PH2B OUTN VDD sg13_lv_pmos w=8u l=0.13u ng=2
+* --- Cinj drives: injp at VCMREF unless INJ (phi2 and TM_INJ), then VSS; injn the opposite
+XIJPHN injp INJB VCMREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIJPHP injp INJ VCMREF VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIJPL injp INJ VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIJNHN injn INJ VCMREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIJNHP injn INJB VCMREF VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIJNL injn INJB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* --- estimated wire loads (kit cparasitic): OTA inputs 10 fF, bottom plates 20 fF (16 units
+* in a row), Cf plates 5 fF, outputs 30 fF (to the ADC and the buffers)
+XWXP xp VSS cparasitic c=10f
+XWXN xn VSS cparasitic c=10f
+XWBP bp VSS cparasitic c=20f
+XWBN bn VSS cparasitic c=20f
+XWFP cfp VSS cparasitic c=5f
+XWFN cfn VSS cparasitic c=5f
+XWOP OUTP VSS cparasitic c=30f
+XWON OUTN VSS cparasitic c=30f
+.ends snesense_scnet

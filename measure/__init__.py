@@ -1,0 +1,1 @@
+"""Measurement scripts of the benches: one figure a function, numpy only."""
