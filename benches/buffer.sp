@@ -41,14 +41,13 @@ Vddl  vddl 0 {vdd}
 Vensrc ensrc 0 dc {vdd} pwl(0 0 2u 0 2.001u {vdd})
 Xendrv en ensrc vddl 0 sg13g2_buf_1
 
-* ==== BENCH STAND-IN FOR THE BIAS BLOCK'S IBUF BRANCH (to be replaced by cells/snesense_bias) ====
-* 5 uA reference into the bias block's IBUF diode (sg13_lv_nmos w=2u l=2u), on with EN; with EN = 0
-* the bias block pulls IBUF to VSS: a small NMOS switch on the complement of EN (benb = vddl - V).
-Iref   0 ibuf dc 5u pwl(0 0 2u 0 2.01u 5u)
-XMDIO  ibuf ibuf 0 0 sg13_lv_nmos w=2u l=2u ng=1
-Vbenb  vddl benb dc {vdd} pwl(0 0 2u 0 2.001u {vdd})
-XMIOFF ibuf benb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-* ==== END OF STAND-IN ====
+* ---- the bias block (cells/snesense_bias.spice) on the logic supply, from the bench's 10 uA
+*      reference (10 MOhm output resistance): its IBUF branch (5 uA into a 2u/2u diode) is on
+*      with EN; with EN = 0 it pulls IBUF to VSS
+VREFSUP vrefsup 0 {vdd}
+IREF vrefsup iref 10u
+RIREF vrefsup iref 10Meg
+XBIAS vddl 0 iref vbp vbpc vbn vbref vcmi ibuf en snesense_bias
 
 * ---- input: the channel output, a source through 1 kOhm with 2 pF of cap_cmim on the node;
 *      Vsense (0 V) reads the current into IN for the input capacitance

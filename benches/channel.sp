@@ -7,8 +7,9 @@ snesense channel: the whole channel at 2 MS/s, normal mode, input staircase
 * Run time: ~? min on one core at tt (signoff sim, this machine).
 .param vincm=0.8
 .param tper=500n
-* --- supply: the core rail (its decoupling is the supply's own); the figures take i(vdd)
-VDD vdd 0 {vdd}
+* --- supply: the core rail, switched on at t = 0 with a 10 ns edge (the run starts from all
+* nodes at 0 V: a power-up, no operating point); the figures take i(vdd)
+VDD vdd 0 PWL(0 0 10n {vdd})
 * --- reference current: 10 uA from a reference block on its own rail, 10 MOhm output resistance
 VREFSUP vrefsup 0 {vdd}
 IREF vrefsup iref 10u
@@ -52,15 +53,15 @@ CTSTN toutn 0 10p
 * --- the channel
 .include cells/snesense.spice
 XDUT vdd 0 inp inn outp outn toutp toutn clk iref vcmref tm_ofs tm_inj buf_en snesense
-* --- start near the CM the CMFB holds: outputs at VCMREF and the CMFB node at the sink bias
-* (VBREF is 0.40 V at tt). The SC CMFB has no DC path, so without this the operating point
-* leaves its node at 0 V; from there it takes ~8 cycles (docs/failures.md). Power-up itself is
-* the startup bench's.
-.ic v(outp)=0.6 v(outn)=0.6 v(xdut.cmfb)=0.40
+* --- no operating point: the transient starts with every node at 0 V and the supply rising
+* (tran ... uic). The bias is up within the first cycle, and the SC CMFB, whose node has no DC
+* path, brings the CM within ~1 mV in 4 cycles, the cycles measure/channel.py does not judge.
+* (An operating point with the outputs and the CMFB node forced by .ic failed on 3 of 30
+* mismatch samples, and one without failed at tt, vincm 1.0; docs/failures.md.)
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn) v(inp) v(inn) i(vdd)
-tran 0.2n 6.01u 0 1n
+tran 0.2n 6.01u 0 1n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=8

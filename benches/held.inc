@@ -6,15 +6,19 @@
 * The OTA's outputs reach the rest through VZP/VZN (0 V; the loop bench injects there) and
 * IZP/IZN (0 A).
 * DC of the nodes that the other phase sets (no DC path in this one): X to VCMI, the bottom
-* plates to vincm, each through rdc; the CMFB node through rdc to the output CM (sensed by two
-* rdc resistors) shifted by VSH, which the deck sets to VCMREF - VBREF (the charge phi1 leaves on
-* Cc), so the operating point is the SC CMFB's steady state. rdc is 1 GOhm, not 1 TOhm: the
-* kit's gate tunnelling current (pA on the 48 um2 pair gates and the 224 um2 CMFB sink gates)
-* pulls a node held by 1 TOhm hundreds of mV off (X went to the tail, 0.80 V; docs/failures.md).
-* 1 GOhm against 4.5 pF is a 35 Hz corner, far below the loops' MHz crossovers; ten times rdc
-* moves either margin by < 0.1 deg (docs/review.md). They are noiseless (noisy=0): they stand for
-* charge that the other phase leaves, not for a resistor.
-.param rdc=1e9
+* plates to vincm, each through rdc; the CMFB node through rcm to the output CM (sensed by two
+* rcm resistors) shifted by VSH, which the deck sets to VCMREF - VBREF (the charge phi1 leaves on
+* Cc), so the operating point is the SC CMFB's steady state. The kit's MOS models carry gate
+* tunnelling current: ~80 pA into the 224 um2 of CMFB sink gates, a few pA into the 48 um2 pair
+* gates. Held by 1 TOhm, X went to the tail (0.80 V); held by 1 GOhm, the CM path put the
+* outputs 115 mV high and X ~15 mV off, which moved the phase margins by 1 deg between 1 and
+* 10 GOhm (docs/failures.md). So rdc = rcm = 10 MOhm: under 2 mV of offset at any node; corners
+* of 3.5 kHz (X, 4.5 pF) and 10 kHz (CMFB node, ~1.5 pF), three decades below the loops'
+* crossovers. Ten times either moves either phase margin by < 0.1 deg (docs/review.md).
+* They are noiseless (noisy=0): they stand for charge that the other phase leaves, not for a
+* resistor.
+.param rdc=1e7
+.param rcm=1e7
 VDD vdd 0 dc {vdd} ac 0
 VREFSUP vrefsup 0 {vdd}
 IREF vrefsup iref 10u
@@ -59,7 +63,7 @@ RDXP xp vcmi {rdc} noisy=0
 RDXN xn vcmi {rdc} noisy=0
 RDBP bp vin_s {rdc} noisy=0
 RDBN bn vin_s {rdc} noisy=0
-RSCP outp cms {rdc} noisy=0
-RSCN outn cms {rdc} noisy=0
+RSCP outp cms {rcm} noisy=0
+RSCN outn cms {rcm} noisy=0
 VSH cms cmdc dc 0.2
-RDCM cmdc cmfb {rdc} noisy=0
+RDCM cmdc cmfb {rcm} noisy=0

@@ -28,8 +28,8 @@ alter vsh dc = vshift
 * not used: the channel's input is differential)
 alter vin ac = 1
 noise v(outp,outn) vin dec 20 1k 10g
-setplot noise2
 let vn2 = onoise_total
+set p_n2 = $curplot
 * --- phi1: sampled noise across Cs and across Cf
 alterparam phase=1
 reset
@@ -38,14 +38,14 @@ let vshift = 0.6 - v(vbref)
 alter vsh dc = vshift
 alter vin ac = 1
 noise v(vcs) vin dec 20 1 10g
-setplot noise4
 let vcs1 = onoise_total
+set p_n4 = $curplot
 noise v(vcf) vin dec 20 1 10g
-setplot noise6
 let vcf1 = onoise_total
-let vn_phi2_uv = noise2.vn2/8*1e6
-let vn_phi1_cs_uv = noise4.vcs1*1e6
-let vn_phi1_cf_uv = noise6.vcf1/8*1e6
+set p_n6 = $curplot
+let vn_phi2_uv = {$p_n2}.vn2/8*1e6
+let vn_phi1_cs_uv = {$p_n4}.vcs1*1e6
+let vn_phi1_cf_uv = {$p_n6}.vcf1/8*1e6
 let vn_in_uv = sqrt(vn_phi2_uv^2 + vn_phi1_cs_uv^2 + vn_phi1_cf_uv^2)
 echo "vn_in_uv = $&vn_in_uv"
 echo "vn_phi2_uv = $&vn_phi2_uv"

@@ -4,7 +4,7 @@ snesense offset: normal-mode offset and the test-mode reading through the buffer
 * TOUTP - TOUTN: the injected step, +150 mV by design), and the readings themselves.
 * The whole channel as transistors, 7 clock cycles of 500 ns, CLK high (phi1) from t = 0 as in
 * the channel bench; the mode bits are retimed on each phi1 rise, the first at 500 ns:
-*   cycle 0     start (the retiming flops hold their power-up state): not read
+*   cycle 0     start, normal mode (the retiming flops hold their power-up state): not read
 *   cycles 1-2  OFFSET: TM_OFS, BUF_EN; +25 mV differential at the input (a live shunt drop, which
 *               TM_OFS must reject: a dead TM_OFS reads +200 mV here)
 *   cycles 3-4  GAIN:   TM_OFS, TM_INJ, BUF_EN; the same +25 mV
@@ -15,7 +15,9 @@ snesense offset: normal-mode offset and the test-mode reading through the buffer
 * Run time: ~? min on one core at tt (signoff sim, this machine).
 .param vincm=0.8
 .param tper=500n
-VDD vdd 0 {vdd}
+* --- supply switched on at t = 0 with a 10 ns edge: the run starts from all nodes at 0 V (a
+* power-up, no operating point; see benches/channel.sp)
+VDD vdd 0 PWL(0 0 10n {vdd})
 VREFSUP vrefsup 0 {vdd}
 IREF vrefsup iref 10u
 RIREF vrefsup iref 10Meg
@@ -31,10 +33,12 @@ BINN inn_s 0 V = {vincm} - 0.5*v(vdif)
 RINP inp_s inp 50
 RINN inn_s inn 50
 * --- mode bits as logic levels (until the sequencer drives them), changed in mid-phi2 with 1 ns
-* edges: TM_INJ high for cycles 3-4, TM_OFS and BUF_EN low from cycle 5
-VTMO tm_ofs 0 PWL(0 {vdd} {4*tper+400n} {vdd} {4*tper+401n} 0)
+* edges: TM_OFS and BUF_EN high for cycles 1-4, TM_INJ for cycles 3-4. All low at t = 0, so the
+* operating point is the normal mode's (with the buffers on there, 3 of 30 mismatch samples
+* found no operating point; docs/failures.md)
+VTMO tm_ofs 0 PWL(0 0 {400n} 0 {401n} {vdd} {4*tper+400n} {vdd} {4*tper+401n} 0)
 VTMI tm_inj 0 PWL(0 0 {2*tper+400n} 0 {2*tper+401n} {vdd} {4*tper+400n} {vdd} {4*tper+401n} 0)
-VBEN buf_en 0 PWL(0 {vdd} {4*tper+400n} {vdd} {4*tper+401n} 0)
+VBEN buf_en 0 PWL(0 0 {400n} 0 {401n} {vdd} {4*tper+400n} {vdd} {4*tper+401n} 0)
 * --- loads: 2 pF cap_cmim ADC caps, 10 pF tester loads (off-chip: plain capacitors)
 XCADP outp 0 cap_cmim w=36.46u l=36.46u
 XCADN outn 0 cap_cmim w=36.46u l=36.46u
@@ -42,12 +46,10 @@ CTSTP toutp 0 10p
 CTSTN toutn 0 10p
 .include cells/snesense.spice
 XDUT vdd 0 inp inn outp outn toutp toutn clk iref vcmref tm_ofs tm_inj buf_en snesense
-* start near the CM the CMFB holds (see benches/channel.sp)
-.ic v(outp)=0.6 v(outn)=0.6 v(xdut.cmfb)=0.40
 .control
 set num_threads=1
 save v(outp) v(outn) v(toutp) v(toutn)
-tran 0.2n 3.51u 0 1n
+tran 0.2n 3.51u 0 1n uic
 * readings at the end of phi2 (1 ns before CLK rises) of cycles 2, 4 and 6
 let tout_d = v(toutp)-v(toutn)
 let out_d = v(outp)-v(outn)

@@ -2,18 +2,19 @@
 * CMFB node hold Vout,cm - Vcmfb; refresh caps Cr are charged to VCMREF - VBREF in phi1 and put
 * across Cc in phi2, so in steady state Vout,cm = VCMREF + (Vcmfb - VBREF). No static current.
 * Ports: VDD VSS OUTP OUTN CMFB VCMREF VBREF PH1 PH1B PH2 PH2B
-* Budgets: <= 0.3 pF on each output (Cc + Cr = 0.225 pF); output CM 0.6 V +- 30 mV; CM loop PM >= 55 deg.
+* Budgets: <= 0.3 pF on each output (Cc + Cr = 0.25 pF); output CM 0.6 V +- 30 mV; CM loop PM >= 55 deg.
 .subckt snesense_cmfb VDD VSS OUTP OUTN CMFB VCMREF VBREF PH1 PH1B PH2 PH2B
-* sense caps: 75 fF cap_cmim (6.97 um square: 1.5 fF/um2 area + 40 aF/um edge), the MIM's
+* sense caps: 50 fF cap_cmim (5.72 um square: 1.5 fF/um2 area + 40 aF/um edge), the MIM's
 * lower plate (MINUS) on the low-impedance output, upper plate on the CMFB node
-XCCP CMFB OUTP cap_cmim w=6.97u l=6.97u
-XCCN CMFB OUTN cap_cmim w=6.97u l=6.97u
-* refresh caps: 150 fF (9.95 um square) = 2 Cc, so a CM error falls 3x each clock cycle (a
-* start from 0.35 V off settles within 4 cycles); Cc + Cr = 225 fF on each output in phi2.
-* With the four CMFB sink gates (~1 pF) the CM path in phi2 divides by ~0.3
-XCRP crp_b crp_a cap_cmim w=9.95u l=9.95u
-XCRN crn_b crn_a cap_cmim w=9.95u l=9.95u
-* switches: transmission gates at 0.45..0.75 V, minimum size (Ron ~10 kOhm x 150 fF = 1.5 ns at
+XCCP CMFB OUTP cap_cmim w=5.72u l=5.72u
+XCCN CMFB OUTN cap_cmim w=5.72u l=5.72u
+* refresh caps: 200 fF (11.5 um square) = 4 Cc, so a CM error falls 5x each clock cycle: from
+* power-up (outputs at the rail, CMFB node near 0.25 V: 0.75 V off) to ~1 mV in 4 cycles;
+* Cc + Cr = 250 fF on each output in phi2 (<= 0.3 pF). With the four CMFB sink gates (~1 pF)
+* the CM path in phi2 divides by ~0.33
+XCRP crp_b crp_a cap_cmim w=11.5u l=11.5u
+XCRN crn_b crn_a cap_cmim w=11.5u l=11.5u
+* switches: transmission gates at 0.45..0.75 V, minimum size (Ron ~10 kOhm x 200 fF = 2 ns at
 * tt, against a 250 ns phase); small to keep charge injection on the CMFB node low
 * phi1: Cr from VCMREF (output side) to VBREF (CMFB side)
 XSAP1 crp_a PH1 VCMREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

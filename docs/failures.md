@@ -29,24 +29,38 @@ adds the note).
   the folding node's voltage by a replica of the OTA's cascode regulator
   (cells/snesense_bias.spice). The CMFB node then sits 5.3 mV below VBREF at tt.
 
-### The SC CMFB starts from 0 V and took ~8 cycles to settle
+### The SC CMFB starts far off and took ~8 cycles to settle
 - Seen: first channel run at tt (benches/channel.sp, 10 cycles, warm-up 2): vocm 0.645 V
   (row output_cm missed), while the CM was still falling by half each cycle.
-- Cause: the CMFB node has no DC path, so the operating point leaves it at 0 V (gmin); the
-  first phi1 drove the outputs to 1.15 V, and Cr = Cc removes only half of a CM error a cycle.
-- Fix: Cr = 2 Cc (a third of the error left each cycle; Cc + Cr = 225 fF <= 0.3 pF a side),
-  the bench starts the outputs at VCMREF and the CMFB node at 0.40 V (.ic), and the first four
-  complete cycles are not judged (12 cycles in all). Then: vocm 0.595 V at tt, both vincm.
-  Power-up from zero is the startup bench's.
+- Cause: the CMFB node has no DC path, so the operating point left it near 0.25 V (gmin and
+  gate leakage); the first phi1 drove the outputs to 1.15 V, and Cr = Cc removes only half of
+  a CM error a cycle.
+- Fix: Cr = 4 Cc (50 fF and 200 fF: a fifth of the error left each cycle; Cc + Cr = 250 fF
+  <= 0.3 pF a side), and the first four complete cycles are not judged (12 cycles in all).
+  Then: vocm 0.595 V at tt, both vincm.
 
+### The channel's operating point failed on some mismatch samples and at tt, vincm 1.0
+- Seen: `signoff run` (offset bench, 30 samples at tt): 3 samples stopped with "Transient op
+  failed, timestep too small", with the outputs and the CMFB node forced by .ic (0.6 V, 0.40 V).
+  Without the .ic, 9 of 19 samples and the channel at tt, vincm 1.0 failed the same way;
+  with the buffers off at t = 0 as well, sample 19 still failed, and it converged or not as
+  the forced CMFB level moved by 20 mV (0.36, 0.38, 0.42, 0.45 V): luck, not a cure.
+- Cause: the whole channel (retiming flops, regulated cascodes, a CMFB node with no DC path)
+  has no operating point that Newton's method finds reliably.
+- Fix: no operating point at all: the channel and offset benches start every node at 0 V and
+  switch the supply on in 10 ns (`tran ... uic`), a power-up; the bias is up within the first
+  cycle and the CMFB within the four cycles that are not judged. Same figures at tt as with the
+  forced start (gain 7.987, settle_ns 104, vocm 0.595).
 ### 1 TOhm DC paths in the held-phase benches did not hold their nodes
 - Seen: first loop bench at tt: the OTA inputs sat at 0.80 V (the tail's voltage), not at
-  VCMI (0.37 V); loop gain at 1 kHz 1.8 instead of ~400.
-- Cause: the kit's MOS models carry gate tunnelling current (pA on the 48 um2 pair gates);
-  against 1 TOhm that moves a node by hundreds of mV.
-- Fix: 1 GOhm (noiseless, noisy=0) in benches/held.inc; its corner with the 4.5 pF at X is
-  35 Hz, far below the MHz crossovers.
-
+  VCMI (0.37 V); loop gain at 1 kHz 1.8 instead of ~400. With 1 GOhm the outputs sat 115 mV
+  above 0.6 V, and the phase margins moved by more than 1 deg between 1 and 10 GOhm.
+- Cause: the kit's MOS models carry gate tunnelling current, ~80 pA into the 224 um2 of CMFB
+  sink gates and a few pA into the pair gates; against 1 TOhm (or 1 GOhm) that moves a node by
+  hundreds (tens) of mV, and the operating point with it.
+- Fix: 10 MOhm, noiseless (noisy=0), in benches/held.inc: under 2 mV of offset at any node;
+  the corners (3.5 kHz at X, 10 kHz at the CMFB node) are three decades below the crossovers,
+  and ten times the value moves either margin by < 0.1 deg (docs/review.md).
 ### The noise analysis stopped, then read 390 uV
 - Seen: first noise bench: "Too many iterations without convergence", then, once running,
   vn_phi2 = 390 uV input-referred.
@@ -67,3 +81,27 @@ adds the note).
 - Seen: 4 of 28 tests failed when the warm-up became 4 cycles.
 - Fix: every cycle count and index in tests/test_channel_measure.py comes from
   measure/channel.py's WARMUP_CYCLES; the tests pass with it at 1, 2, 4 and 6.
+
+### Test buffer: the plan's Rz near 1/gm2 gave too little phase margin
+- Seen (benches/buffer.sp): with Rz ~1.2/gm2 the phase margin was 51 deg at ff_hot within the
+  200 uA budget; a first cut with a 40/2 um mirror load had 43 deg (its pole near 17 MHz).
+- Fix: mirror load L = 1 um (pole near 75 MHz) and Rz = 1.89 kOhm rppd ~ 3.8/gm2, whose
+  left-half-plane zero sits on the second pole: 65.6 deg at ff_hot, 72.6 at tt. A change to the
+  plan's "Rz near 1/gm2".
+
+### Test buffer: other first-cut faults
+- A 0.1 mV settling tail of 105 ns at tt: the sink's and tail's drains kicked the shared,
+  high-impedance IBUF line through Cgd. Fix: a local 10 uA bias diode per buffer (92 ns at
+  ss_hot, IN 0.45 V).
+- Input capacitance with EN = 0 read 159 fF: an internal net named `inp` was the port `INP`
+  (ngspice folds case). Fix: renamed; 13 fF.
+- The input isolation switch reached tens of kOhm mid-range at ss_cold (L = 0.13 um). Fix:
+  8u/16u at L = 0.5 um (lower Vth), <= 1.6 kOhm.
+- Systematic offset 2.5 mV from the second stage's Vsg against the mirror's. Fix: a 56 um mirror
+  load: |vos| <= 0.37 mV at every corner.
+
+### Phase generator: first cuts short of the dead time and the lead
+- Dead time 2.37 ns at ff_hot with 7 delay stages (about 2.0 ns at ff_cold): 9 stages give
+  2.50 ns at ff_cold. The S3-to-S1 lead was 2.39 ns at 50% with 6 stages: 8 give 3.11 ns at tt.
+- A bench with a 10 ps step cap ran for over 10 minutes; the 1 ns cap matches a 0.1 ns step
+  within 3 ps.
