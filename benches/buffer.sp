@@ -176,10 +176,8 @@ ac lin 1 1meg 1meg
 let cin_on_ff = real(imag(i(vsense)/v(in))/(2*pi*frequency))*1e15
 print cin_on_ff
 
-* ---- the same with EN = 0 and IBUF pulled to VSS
+* ---- the same with EN = 0 (the bias block then pulls IBUF to VSS)
 alter @vensrc[dc] = 0
-alter @iref[dc] = 0
-alter @vbenb[dc] = 0
 ac lin 1 1meg 1meg
 let cin_off_ff = real(imag(i(vsense)/v(in))/(2*pi*frequency))*1e15
 print cin_off_ff
