@@ -34,7 +34,7 @@ pytest: setup    ## the Python tests (measurement scripts)
 
 signoff: setup   ## signoff run on every configuration in signoff/ (its last line is the verdict)
 	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c; done
+	  echo "== signoff run $$c -v"; signoff run $$c -v; done
 
 sim: setup       ## one bench at one corner while designing: make sim BENCH=loop CORNER=tt
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

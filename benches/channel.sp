@@ -4,7 +4,8 @@ snesense channel: the whole channel at 2 MS/s, normal mode, input staircase
 * powered-down test buffers), clocked at 2 MHz from the bench for 12 cycles. The differential
 * input is a staircase that changes in the middle of each phi2, so that each phi1 samples a
 * settled level; the first cycles are the CMFB's start and are not judged (measure/channel.py).
-* Run time: ~? min on one core at tt (signoff sim, this machine).
+* Run time (one ngspice thread, tt, 12 cycles): 2.5 min alone (signoff sim, two runs side by side
+* on 8 cores); about 5 min with eight runs side by side (signoff run, 8 cores).
 .param vincm=0.8
 .param tper=500n
 * --- supply: the core rail, switched on at t = 0 with a 10 ns edge (the run starts from all

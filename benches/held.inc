@@ -5,8 +5,8 @@
 * ripple reaches the switch gates as through the drivers). Normal mode (TM_OFS, TM_INJ, BUF_EN low).
 * The OTA's outputs reach the rest through VZP/VZN (0 V; the loop bench injects there) and
 * IZP/IZN (0 A).
-* DC of the nodes that the other phase sets (no DC path in this one): X to VCMI, the bottom
-* plates to vincm, each through rdc; the CMFB node through rcm to the output CM (sensed by two
+* DC of the nodes that the other phase sets (no DC path in this one): X to VCMI (through VXTP,
+* VXTN, 0 V unless a deck trims them), the bottom plates to vincm, each through rdc; the CMFB node through rcm to the output CM (sensed by two
 * rcm resistors) shifted by VSH, which the deck sets to VCMREF - VBREF (the charge phi1 leaves on
 * Cc), so the operating point is the SC CMFB's steady state. The kit's MOS models carry gate
 * tunnelling current: ~80 pA into the 224 um2 of CMFB sink gates, a few pA into the 48 um2 pair
@@ -59,8 +59,10 @@ VZN outn oan dc 0 ac 0
 IZP 0 outp dc 0 ac 0
 IZN 0 outn dc 0 ac 0
 * --- DC of the nodes the other phase sets
-RDXP xp vcmi {rdc} noisy=0
-RDXN xn vcmi {rdc} noisy=0
+VXTP xdcp vcmi dc 0
+VXTN xdcn vcmi dc 0
+RDXP xp xdcp {rdc} noisy=0
+RDXN xn xdcn {rdc} noisy=0
 RDBP bp vin_s {rdc} noisy=0
 RDBN bn vin_s {rdc} noisy=0
 RSCP outp cms {rcm} noisy=0

@@ -1,6 +1,6 @@
 snesense loop: phase margins of the differential and common-mode loops, switches held in phi2
 * Measures: pm_diff_deg, pm_cm_deg, each loop's unity-gain frequency (ugf_diff_mhz, ugf_cm_mhz) and
-* gain at 1 kHz (t100k_diff_db, t100k_cm_db), and the SC CMFB's systematic output CM error vocm_sys_mv
+* gain at 100 kHz (t100k_diff_db, t100k_cm_db), and the SC CMFB's systematic output CM error vocm_sys_mv
 * (F5) with the CMFB node's distance from VBREF (vcmfb_mv).
 * The amplification phase as transistors: bias, switched-capacitor network (S2 and S6 on, S1, S3,
 * S4, S5 off), the OTA, the SC CMFB in phi2 (Cr across Cc) and the powered-down buffers, with

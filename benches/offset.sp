@@ -12,7 +12,8 @@ snesense offset: normal-mode offset and the test-mode reading through the buffer
 * The tester discards the first cycle after a change and reads at the end of phi2 (1 ns before
 * CLK rises) of cycles 2 (OFFSET), 4 (GAIN) and 6 (NORMAL); the normal-mode offset is read at
 * OUTP - OUTN (the ADC's view), the test-mode readings at TOUTP - TOUTN.
-* Run time: ~? min on one core at tt (signoff sim, this machine).
+* Run time (one ngspice thread, tt, 7 cycles): 2.6 min alone (signoff sim); 5 to 6 min with
+* eight runs side by side (signoff run, 8 cores).
 .param vincm=0.8
 .param tper=500n
 * --- supply switched on at t = 0 with a 10 ns edge: the run starts from all nodes at 0 V (a

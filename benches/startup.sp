@@ -11,7 +11,7 @@ snesense startup: bias start on a supply ramp, with IREF before and after VDD
 * currents), and each supply current must settle within 5%; so must the bias's output lines
 * VBP, VBN, VBREF, VBPC, VCMI (within 5% of their final value).
 * A bias that never starts has no final current to settle to and prints no value.
-* Run time: ~? s on one core at tt.
+* Run time: 4 s on one core at tt (signoff sim).
 .param vincm=0.8
 .param tr0=0.5u
 .param trise=5u

@@ -1,7 +1,8 @@
 * snesense_buffer: two-stage Miller unity-gain test buffer (NMOS pair, PMOS common source, Rz + Cc), powered down by EN.
 * Ports: VDD VSS IN OUT IBUF EN. IN 0.45..0.75 V; OUT drives a 10 pF tester load; IBUF is the bias block's 5 uA diode gate (no DC load here).
 * Sized for PM >= 60 deg into 10 pF (65.6 deg, ff_hot) and 0.1 mV settling < 120 ns (91.6 ns, ss_hot, IN 0.45 V), offset sigma <= 1.0 mV
-* (0.71 mV, 30 samples, tt), <= 200 uA enabled (175 uA tt): signoff sim ... buffer at the five corners, IN 0.45 / 0.60 / 0.75 V.
+* (0.71 mV, 30 samples, tt), <= 200 uA enabled (175 uA tt from an ideal 5 uA IBUF; 193 uA tt, 216 uA ff_hot from the bias
+* block, whose IBUF branch runs ~10% high): signoff sim ... buffer at the five corners, IN 0.45 / 0.60 / 0.75 V.
 *
 * snesense_buffer_amp is the buffer's whole amplifier with its inverting input INN as a port; snesense_buffer ties INN to OUT.
 * The buffer bench cuts that wire (only there) with Middlebrook's probe to read the loop gain; nothing else uses it.

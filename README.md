@@ -46,7 +46,8 @@ not built yet (signoff/pending lists them).
 All figures are from the schematic (transistors, kit capacitors and resistors, estimated wire
 loads), from `signoff run signoff/snesense.toml` on this repository (run of 2026-12-25, 8 cores,
 29 minutes for the benches), except pm_buffer, which is from `signoff sim signoff/snesense.toml
-buffer --corner C` after the buffer bench took the real bias block (same day). "worst" is the
+buffer --corner C` after the buffer bench took the real bias block, and ota_offset and
+offset_factor, from `signoff sim` of those benches at tt (same day). "worst" is the
 worst of the five corners (tt; ss 1.08 V at 0 and 100 C; ff 1.32 V at 0 and 100 C) and both
 input CMs (0.6, 1.0 V) where the row sweeps them. The Python model is not built yet, so no
 figure here comes from a model.
@@ -73,6 +74,8 @@ figure here comes from a model.
 | phases_lead: S3 off before S1, ns (own row, F6) | >= 1 | 3.02 | 2.17 (ff_cold, 1.0 V) | met |
 | phases_dead / dead_max: non-overlap, ns (own rows) | >= 2 / <= 10 | 3.48 / 3.63 | 2.50 (ff_cold) / 5.65 (ss_hot) | met |
 | phases_retime / retime_lead: mode bits, ns (own rows, F7) | >= 2 / >= 100 | 3.38 / 242 | 2.48 (ff_cold) / 238 (ss_hot) | met |
+| ota_offset: the OTA's own offset, sigma of 30 samples, mV (own row, F3) | <= 0.9 | 0.54 | - | met (signoff sim) |
+| offset_factor: channel offset per unit of OTA offset (own row, F1) | 1.10 .. 1.34 (tt) | 1.237 | - | met (signoff sim) |
 
 Other figures of the same run: OTA open-loop A0 77.4 dB at tt (sizing deck, ideal CM loop);
 differential loop crossover 11.6 MHz at tt; systematic output CM error of the SC CMFB -4.1 mV

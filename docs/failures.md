@@ -89,6 +89,12 @@ adds the note).
   left-half-plane zero sits on the second pole: 65.6 deg at ff_hot, 72.6 at tt. A change to the
   plan's "Rz near 1/gm2".
 
+### Test buffer: over its current budget at ff_hot (open)
+- Seen (benches/buffer.sp with the bias block's IBUF, signoff sim): 193 uA at tt, 216 uA at
+  ff_hot, against the plan's 200 uA (a budget at typical; no locked row): the bias block's
+  IBUF branch runs ~10% above 5 uA (its PMOS mirrors see a larger Vsd than their reference).
+- Next: trim the IBUF branch or the buffer's 1:2 mirror in the corners issue.
+
 ### Test buffer: other first-cut faults
 - A 0.1 mV settling tail of 105 ns at tt: the sink's and tail's drains kicked the shared,
   high-impedance IBUF line through Cgd. Fix: a local 10 uA bias diode per buffer (92 ns at
