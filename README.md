@@ -44,13 +44,11 @@ not built yet (signoff/pending lists them).
 ## Results
 
 All figures are from the schematic (transistors, kit capacitors and resistors, estimated wire
-loads), from `signoff run signoff/snesense.toml` on this repository (run of 2026-12-25, 8 cores,
-29 minutes for the benches), except pm_buffer, which is from `signoff sim signoff/snesense.toml
-buffer --corner C` after the buffer bench took the real bias block, and ota_offset and
-offset_factor, from `signoff sim` of those benches at tt (same day). "worst" is the
-worst of the five corners (tt; ss 1.08 V at 0 and 100 C; ff 1.32 V at 0 and 100 C) and both
-input CMs (0.6, 1.0 V) where the row sweeps them. The Python model is not built yet, so no
-figure here comes from a model.
+loads), from `signoff run signoff/snesense.toml -v` as `.ci/run` runs it on a clean clone of
+commit 1ce6b5a (2026-12-25, 8 cores, 30 minutes for the benches). "worst" is the worst of the
+five corners (tt; ss 1.08 V at 0 and 100 C; ff 1.32 V at 0 and 100 C) and both input CMs (0.6,
+1.0 V) where the row sweeps them. The Python model is not built yet, so no figure here comes
+from a model.
 
 | row | limit | tt | worst (where) | status |
 |---|---|---|---|---|
@@ -64,7 +62,7 @@ figure here comes from a model.
 | test_match, mV, mean +- 3 sigma of 30 samples | +-0.8 | -0.33 .. +0.33 | - | met |
 | pm_diff, deg | >= 60 | 89.2 | 83.7 (ss_cold) | met |
 | pm_cm, deg | >= 55 | 77.6 | 62.0 (ss_cold) | met |
-| pm_buffer, deg (into 10 pF) | >= 60 | 73.6 | 67.0 (ff_hot) | met (signoff sim) |
+| pm_buffer, deg (into 10 pF) | >= 60 | 73.6 | 67.0 (ff_hot) | met |
 | startup, us (supply ramp, IREF before and after VDD) | <= 20 | 2.97 | 3.27 (ss_cold) | met |
 | model_agreement, % | <= 0.2 | - | - | not built (pending) |
 | sequencer and flow rows | - | - | - | not built (pending) |
@@ -74,11 +72,10 @@ figure here comes from a model.
 | phases_lead: S3 off before S1, ns (own row, F6) | >= 1 | 3.02 | 2.17 (ff_cold, 1.0 V) | met |
 | phases_dead / dead_max: non-overlap, ns (own rows) | >= 2 / <= 10 | 3.48 / 3.63 | 2.50 (ff_cold) / 5.65 (ss_hot) | met |
 | phases_retime / retime_lead: mode bits, ns (own rows, F7) | >= 2 / >= 100 | 3.38 / 242 | 2.48 (ff_cold) / 238 (ss_hot) | met |
-| ota_offset: the OTA's own offset, sigma of 30 samples, mV (own row, F3) | <= 0.9 | 0.54 | - | met (signoff sim) |
-| offset_factor: channel offset per unit of OTA offset (own row, F1) | 1.10 .. 1.34 (tt) | 1.237 | - | met (signoff sim) |
+| ota_offset: the OTA's own offset, sigma of 30 samples, mV (own row, F3) | <= 0.9 | 0.54 | - | met |
+| offset_factor: channel offset per unit of OTA offset (own row, F1) | 1.10 .. 1.34 (tt) | 1.237 | - | met |
 
-Other figures of the same run: OTA open-loop A0 77.4 dB at tt (sizing deck, ideal CM loop);
-differential loop crossover 11.6 MHz at tt; systematic output CM error of the SC CMFB -4.1 mV
+Other figures of the same run (printed by its benches): differential loop crossover 11.6 MHz at tt; systematic output CM error of the SC CMFB -4.1 mV
 at tt, -3.0 mV at ss_cold, -6.6 mV at ff_hot (loop bench, vocm_sys_mv); bias current 64 uA at
 tt (startup bench); test buffer 193 uA at tt when enabled, 0.008 uA off, 13 fF input
 capacitance off, 0.1 mV settling in 61 ns at tt (buffer bench). Plots: docs/channel_tt.png (the

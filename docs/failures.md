@@ -16,7 +16,8 @@ adds the note).
   plan (row ota) and short of the 0.65% finite-gain budget.
 - Fix: each NMOS cascode is regulated by a one-transistor amplifier (a common-source NMOS on
   the folding node with a 5 uA PMOS load, cells/snesense_ota.spice). Open-loop A0 at tt,
-  output CM 0.6 V, with an ideal CM loop in a sizing deck: 77.4 dB. The regulator sets the
+  output CM 0.6 V: 77.4 dB in a sizing deck with an ideal CM loop (a design aid, not kept in
+  the repository; the OTA bench of F4 is open). The regulator sets the
   folding node at its own Vgs (~0.30 V at tt), so the plan's VBNC line has no use: the OTA
   and bias ports drop it (a change to the plan's port list).
 

@@ -2,16 +2,16 @@
 
 The faults F1 to F9 found in the plan by its design review (Design review of the plan, the
 table), each with the run or test that shows it closed and its figure. Figures are from the
-schematic, `signoff run signoff/snesense.toml` of 2026-12-25 (see the README's results), unless
-a line names another run. "tt" means closed at the typical corner only; rows that need every
+schematic, `signoff run signoff/snesense.toml -v` on a clean clone of commit 1ce6b5a (see the
+README's results), unless a line names another run. "tt" means closed at the typical corner only; rows that need every
 corner or a part not built yet stay open for the next issues. The second review's cases are in
 "Design review, second round" (doc/).
 
 | # | fault | run or test | figure | status |
 |---|---|---|---|---|
-| F1 | phi1 output reset stored OTA offset on Cf | S6 holds Cf off the outputs in phi1 while S4 resets it (cells/snesense_scnet.spice); offset row, 30 samples at tt; offset_factor bench: the channel's offset per unit of a known 2 mV skew of one OTA input device (project row offset_factor, 1.10 .. 1.34) | offset -2.11 .. +1.98 mV (3 sigma, limit 4.5); offset factor 1.237 (`signoff sim signoff/snesense.toml offset_factor --corner tt`) | closed at tt |
+| F1 | phi1 output reset stored OTA offset on Cf | S6 holds Cf off the outputs in phi1 while S4 resets it (cells/snesense_scnet.spice); offset row, 30 samples at tt; offset_factor bench: the channel's offset per unit of a known 2 mV skew of one OTA input device (project row offset_factor, 1.10 .. 1.34) | offset -2.11 .. +1.98 mV (3 sigma, limit 4.5); offset factor 1.237 | closed at tt |
 | F2 | settling budget left out S2, the cap corner and the buffers' gate load | channel bench, settling row at every corner and both vincm (2 pF ADC load in cap_cmim, powered-down buffers, S2 in series) | 104 ns tt, worst 163 ns (ss_cold, 0.6 V), limit 200 | closed on the schematic; the S1, S2, S6 on-resistance table at ss_cold is not built: open |
-| F3 | offset budget had no margin and understated the sinks | offset row (pair W*L 48 um2, sinks 2 x 56 um2 a side at gm_sink/gm1 ~0.7, PMOS sources 60 um2); ota_offset bench: the OTA's own offset over the same 30 samples (project row ota_offset, sigma <= 0.9 mV) | channel 3 sigma 2.11 mV at tt (limit 4.5); OTA sigma 0.54 mV (`signoff sim signoff/snesense.toml ota_offset --corner tt --samples 30`) | closed at tt |
+| F3 | offset budget had no margin and understated the sinks | offset row (pair W*L 48 um2, sinks 2 x 56 um2 a side at gm_sink/gm1 ~0.7, PMOS sources 60 um2); ota_offset bench: the OTA's own offset over the same 30 samples (project row ota_offset, sigma <= 0.9 mV) | channel 3 sigma 2.11 mV at tt (limit 4.5); OTA sigma 0.54 mV | closed at tt |
 | F4 | OTA linear range was exactly the signal range | function row at full scale (+-25 mV in, +-200 mV out) at every corner | 0.41% of FS worst (ss_cold), limit 1.5 | function closed; the OTA bench printing A0 at output CM +-150 mV at ss_cold and ss_hot is not built: open |
 | F5 | SC CMFB passes the replica error 1:1 to the output CM | output_cm row at every corner; loop bench prints the systematic error (vocm_sys_mv) | output CM 0.591 .. 0.597 V; systematic -3.0 mV (ss_cold), -6.6 mV (ff_hot) | closed |
 | F6 | bottom-plate sampling lead set at clock nodes, not at the switches | phases bench, lead_ns at each switch's own threshold, every corner, both vincm (project row phases_lead) | 3.02 ns tt, worst 2.17 ns (ff_cold, 1.0 V), limit 1 | closed with capacitor stand-ins for the switch gates (benches/phases.sp); with the real gate loads: open |
