@@ -3,7 +3,8 @@
 * wide-swing stack), VBN and VBREF for the folding sinks and the CMFB reference, VCMI for the
 * OTA input common mode (tracks the pair: VDD - Vsg(pair replica) - I*R), IBUF for the buffers.
 * Ports: VDD VSS IREF VBP VBPC VBN VBREF VCMI IBUF BUF_EN
-* Budget: <= 70 uA (60 uA from VDD in normal mode, 65 uA with BUF_EN, at tt).
+* Budget: <= 70 uA (64 uA from VDD in normal mode at tt, 59..68 uA over the corners: startup
+* bench, ibias_ua; ~5 uA more with BUF_EN).
 * Start-up: every branch is forced by a mirror of the IREF diode; there is no self-biased
 * loop and so no zero-current state: the branches start as soon as IREF and VDD are both up,
 * in either order (benches/startup.sp).
@@ -31,7 +32,7 @@ XMN3 vbr_d VBREF VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 XMA3 vbr_g vbr_d VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 XML3 vbr_g VBP VDD VDD sg13_lv_pmos w=5u l=1.5u ng=1
 * --- VBPC: self-biased wide-swing stack at 10 uA; the upper device (gate on VBPC, triode)
-* drops the Vsd that the OTA's branch sources get (~0.25 V at tt, Vsd,sat 0.19 V); the lower
+* drops the Vsd that the OTA's branch sources get (0.29 V at tt in the sizing deck, Vsd,sat 0.20 V); the lower
 * one is a replica of the PMOS cascode at its density (2 uA/um, L = 0.5 um)
 XMP3 vbpc_s VBPC VDD VDD sg13_lv_pmos w=1.5u l=1.5u ng=1
 XMP4 VBPC VBPC vbpc_s VDD sg13_lv_pmos w=5u l=0.5u ng=1

@@ -11,10 +11,10 @@ XCCN CMFB OUTN cap_cmim w=5.72u l=5.72u
 * refresh caps: 200 fF (11.5 um square) = 4 Cc, so a CM error falls 5x each clock cycle: from
 * power-up (outputs at the rail, CMFB node near 0.25 V: 0.75 V off) to ~1 mV in 4 cycles;
 * Cc + Cr = 250 fF on each output in phi2 (<= 0.3 pF). With the four CMFB sink gates (~1 pF)
-* the CM path in phi2 divides by ~0.33
+* the CM path in phi2 divides by ~0.33 (by hand)
 XCRP crp_b crp_a cap_cmim w=11.5u l=11.5u
 XCRN crn_b crn_a cap_cmim w=11.5u l=11.5u
-* switches: transmission gates at 0.45..0.75 V, minimum size (Ron ~10 kOhm x 200 fF = 2 ns at
+* switches: transmission gates at 0.45..0.75 V, minimum size (Ron ~10 kOhm by hand x 200 fF = 2 ns at
 * tt, against a 250 ns phase); small to keep charge injection on the CMFB node low
 * phi1: Cr from VCMREF (output side) to VBREF (CMFB side)
 XSAP1 crp_a PH1 VCMREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

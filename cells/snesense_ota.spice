@@ -3,7 +3,8 @@
 * Ports: VDD VSS INP INN OUTP OUTN CMFB VBP VBPC VBN
 *   OUTP - OUTN = A (INP - INN); CMFB drives half of each folding sink (the CM loop).
 * Budgets (architecture, row ota): <= 380 uA; gm1 >= 1.6 mS; A0 >= 64 dB over 0.45..0.75 V.
-* Currents at tt (schematic op, signoff sim ota --corner tt): tail 200 uA, 100 uA a side in the
+* Currents at tt (design currents; the operating point of a sizing deck, bias + OTA with an ideal
+* CM loop, not kept, read 106 uA in each pair device and 42 uA in each branch): tail 200 uA, 100 uA a side in the
 * pair, 40 uA a side in the cascode branch, 140 uA a side in the sinks, 5 uA a side in the
 * cascode regulators: 290 uA in all.
 * Why regulated cascodes: the kit's lv NMOS gives gm*ro of only 20..35 at L = 0.5..4 um
@@ -15,7 +16,7 @@
 * tail: 200 uA at 1 uA/um (L = 1.5 um, the same density and L as every VBP device, so one VBP
 * line serves the tail, the branch sources and the regulator loads); Vsd,sat ~0.19 V at tt
 XMT tail VBP VDD VDD sg13_lv_pmos w=200u l=1.5u ng=20
-* input pair: 100 uA each at gm/ID ~20 (0.6 uA/um at L = 0.3 um, tt) for gm1 ~2 mS
+* input pair: 100 uA each at gm/ID ~20 (0.6 uA/um at L = 0.3 um, tt; gm1 2.03 mS in the sizing deck)
 * (>= 1.6 mS worst-corner target); W*L = 48 um2 >= 40 um2 for offset (F3); bulk on the tail
 * (own n-well) to cut Vsg, keeping the tail out of triode at low VDD (F8)
 XM1 foldn INP tail tail sg13_lv_pmos w=160u l=0.3u ng=16

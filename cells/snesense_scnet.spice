@@ -53,7 +53,8 @@ XCFN2 xn cfn cap_cmim w=12.86u l=12.86u
 XCIP xp injp cap_cmim w=6.40u l=6.40u
 XCIN xn injn cap_cmim w=6.40u l=6.40u
 * --- S1: bottom-plate sampling switches, transmission gates at 0.6..1.0 V (vincm); Ron ~0.6 kOhm
-* at tt, 0.8 V: Ron*Cs ~2.4 ns << 25 ns budget (architecture, switches)
+* at tt, 0.8 V (a hand estimate from the gm/ID tables; the on-resistance table of F2 is open):
+* Ron*Cs ~2.4 ns << 25 ns budget (architecture, switches)
 XS1PN bp PH1 INP VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XS1PP bp PH1B INP VDD sg13_lv_pmos w=8u l=0.13u ng=2
 * S1n, normal mode: INN onto Cs_n in phi1 when TM_OFS = 0
@@ -64,10 +65,10 @@ XS1NNP bn S1NNB INN VDD sg13_lv_pmos w=8u l=0.13u ng=2
 XS1NTN bn S1NT INP VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XS1NTP bn S1NTB INP VDD sg13_lv_pmos w=8u l=0.13u ng=2
 * --- S2: shorts the bottom plates in phi2 (in series with Cs during charge transfer, F2):
-* Ron ~0.3 kOhm at tt (budget 1.5 kOhm at ss_cold)
+* Ron ~0.3 kOhm at tt by hand (budget 1.5 kOhm at ss_cold; F2's table is open)
 XS2N bp PH2 bn VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XS2P bp PH2B bn VDD sg13_lv_pmos w=16u l=0.13u ng=4
-* --- S3: top plates to VCMI (~0.35 V) on the early phase, NMOS only (Vgs ~0.85 V at tt);
+* --- S3: top plates to VCMI (0.37 V at tt, startup bench) on the early phase, NMOS only (Vgs ~0.85 V at tt);
 * small, as its charge lands on X when it opens first
 XS3P xp PH1E VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XS3N xn PH1E VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1
@@ -79,7 +80,7 @@ XS4NP cfn PH1B VCMREF VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * --- S5: OUTP to OUTN in phi1 (zero differential at rest; the CMFB holds the CM)
 XS5N OUTP PH1 OUTN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XS5P OUTP PH1B OUTN VDD sg13_lv_pmos w=4u l=0.13u ng=1
-* --- S6: Cf to the outputs in phi2, inside the loop: Ron*Cf ~0.6 ns at tt (budget 2 ns)
+* --- S6: Cf to the outputs in phi2, inside the loop: Ron*Cf ~0.6 ns at tt by hand (budget 2 ns)
 XS6PN cfp PH2 OUTP VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XS6PP cfp PH2B OUTP VDD sg13_lv_pmos w=8u l=0.13u ng=2
 XS6NN cfn PH2 OUTN VSS sg13_lv_nmos w=4u l=0.13u ng=1

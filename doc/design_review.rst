@@ -29,8 +29,9 @@ larger GAIN levels.
 What the project does: the offset bench (benches/offset.sp) runs OFFSET, GAIN and NORMAL
 cycles on the whole channel as transistors and prints tm_gain_mv, the GAIN reading minus the
 OFFSET reading at TOUTP - TOUTN; the project's row ``tm_gain`` holds it to +150 mV within 3%
-(145.5 to 154.5 mV) at every corner. At tt: 149.6 mV (``signoff sim signoff/snesense.toml
-offset --corner tt``, schematic).
+(145.5 to 154.5 mV) at every corner. At tt: 149.6 mV (``signoff run
+signoff/snesense.toml`` on a clean clone of commit 1ce6b5a, schematic; 148.7 to 149.8 mV over
+the corners).
 
 Case 3: test_match could pass with TM_OFS dead
 -----------------------------------------------
@@ -42,5 +43,5 @@ from every later measurement.
 What the project does: the offset bench applies +25 mV differential through the 50 Ohm source
 impedance during the OFFSET and GAIN cycles and shorts the inputs only for the NORMAL cycles;
 test_match keeps its 0.8 mV limit. A dead TM_OFS reads +25 mV input-referred there and fails
-test_match. At tt the OFFSET reading is 0.06 uV input-referred with the 25 mV applied
+test_match. At tt the OFFSET reading is -1.2 uV input-referred with the 25 mV applied
 (tm_reading_mv, same run as case 2).

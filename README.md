@@ -32,7 +32,7 @@ not built yet (signoff/pending lists them).
 
 | cell (cells/) | what it is |
 |---|---|
-| `snesense_ota` | folded cascode, PMOS input pair (its input CM held low, ~0.36 V, by S3 at VCMI), NMOS folding sinks with regulated cascodes, PMOS cascode loads; self-compensated by its load |
+| `snesense_ota` | folded cascode, PMOS input pair (its input CM held low by S3 at VCMI, 0.37 V at tt), NMOS folding sinks with regulated cascodes, PMOS cascode loads; self-compensated by its load |
 | `snesense_cmfb` | switched-capacitor CMFB (Cc 50 fF, Cr 200 fF of cap_cmim, transmission gates) |
 | `snesense_core` | the OTA with its CMFB: the block that is drawn as one layout |
 | `snesense_bias` | bias from the bench's 10 uA: VBP, a self-biased wide-swing VBPC, VBN and VBREF at the folding node's Vds, VCMI tracking the pair (F8), IBUF while BUF_EN |

@@ -112,3 +112,18 @@ adds the note).
   2.50 ns at ff_cold. The S3-to-S1 lead was 2.39 ns at 50% with 6 stages: 8 give 3.11 ns at tt.
 - A bench with a 10 ps step cap ran for over 10 minutes; the 1 ns cap matches a 0.1 ns step
   within 3 ps.
+
+### The offset bench read the GAIN step in the OFFSET cycle
+- Seen: first offset run at tt: OFFSET reading 150 mV, GAIN reading 93 mV, tm_gain -56 mV.
+- Cause: with CLK starting low, the bench changed TM_INJ one cycle early: the retimed bit was
+  already high in the cycle read as OFFSET.
+- Fix: CLK high from t = 0 as in the channel bench, mode changes in mid-phi2 of the cycle
+  before each pair of cycles, readings in the second cycle of each mode: tm_gain 149.6 mV at tt.
+
+### Open for the corners issue (seen, not yet attempted)
+- VCMI follows VDD one for one (startup bench, vcmi_v): 0.135 V at ss_cold, 0.58 V at ff_cold,
+  0.71 V at ff_hot, outside the plan's 0.15 .. 0.40 V (F8). The tail keeps >= 0.1 V above its
+  Vsd,sat at every corner, and every row is met, so no attempt was made in this issue.
+- Noise (a stretch row, 60 uV): 72 uV at tt, 82 uV at ff_hot (noise bench, an estimate). The
+  sampled noise across Cs alone is 54 uV at tt (vn_phi1_cs_uv), as the plan foresaw at
+  Cs = 4 pF; its remedy (Cs = 6 pF) costs settling and area and was not tried.

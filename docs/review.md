@@ -16,7 +16,7 @@ corner or a part not built yet stay open for the next issues. The second review'
 | F5 | SC CMFB passes the replica error 1:1 to the output CM | output_cm row at every corner; loop bench prints the systematic error (vocm_sys_mv) | output CM 0.591 .. 0.597 V; systematic -3.0 mV (ss_cold), -6.6 mV (ff_hot) | closed |
 | F6 | bottom-plate sampling lead set at clock nodes, not at the switches | phases bench, lead_ns at each switch's own threshold, every corner, both vincm (project row phases_lead) | 3.02 ns tt, worst 2.17 ns (ff_cold, 1.0 V), limit 1 | closed with capacitor stand-ins for the switch gates (benches/phases.sp); with the real gate loads: open |
 | F7 | mode bits could not change only in phi1 | phases bench (rows phases_retime, phases_retime_lead); offset bench runs OFFSET, GAIN, NORMAL through two mode changes at every corner | retimed >= 2.48 ns after phi1 rises, >= 238 ns before PH1E falls; tm_gain 148.7 .. 149.8 mV | retiming closed; the readings before and after a change at ff_cold and ss_hot are printed by the offset bench at every corner (rd_ofs, rd_gain, rd_norm) |
-| F8 | VCMI at the top of its range starved the tail | startup bench prints VCMI and the tail's Vsd at every corner | tail Vsd 0.30 .. 0.46 V (Vsd,sat ~0.19 V at tt: margin >= 0.1 V); VCMI 0.37 V tt, but 0.135 V at ss_cold and 0.58 / 0.71 V at ff_cold / ff_hot, outside 0.15 .. 0.40 V | tail margin closed; VCMI's range is open for the corners issue (it follows VDD one for one) |
+| F8 | VCMI at the top of its range starved the tail | startup bench prints VCMI and the tail's Vsd at every corner | tail Vsd 0.30 .. 0.46 V (Vsd,sat 0.20 V at tt in the sizing deck: margin >= 0.1 V); VCMI 0.37 V tt, but 0.135 V at ss_cold and 0.58 / 0.71 V at ff_cold / ff_hot, outside 0.15 .. 0.40 V | tail margin closed; VCMI's range is open for the corners issue (it follows VDD one for one) |
 | F9 | the model left out terms the plan budgets | Cs and Cf are identical 250 fF units (cells/snesense_scnet.spice); model_agreement row | - | open: the model is not built |
 
 Held-phase benches (loop, psrr, noise): the nodes that phi1 sets get their DC through 10 MOhm
