@@ -45,8 +45,7 @@ VBEN bufen 0 0
 XBIAS vdd 0 iref vbp vbpc vbn vbref vcmi ibuf bufen snesense_bias
 XNET vdd 0 inp inn outp outn xp xn vcmi vcmref ph1 ph1b ph1e ph2 ph2b s1nn s1nnb s1nt s1ntb
 + inj injb bp bn cfp cfn snesense_scnet
-XOTA vdd 0 xn xp oap oan cmfb vbp vbpc vbn snesense_ota
-XCMFB vdd 0 outp outn cmfb vcmref vbref ph1 ph1b ph2 ph2b snesense_cmfb
+XCORE vdd 0 xn xp oap oan outp outn cmfb vbp vbpc vbn vcmref vbref ph1 ph1b ph2 ph2b snesense_core
 XBUFP vdd 0 outp toutp ibuf bufen snesense_buffer
 XBUFN vdd 0 outn toutn ibuf bufen snesense_buffer
 XCADP outp 0 cap_cmim w=36.46u l=36.46u

@@ -41,8 +41,7 @@ VIN vin 0 {vincm}
 XBIAS VDDB 0 IREF vbp vbpc vbn vbref vcmi ibuf bufen snesense_bias
 XNET VDDC 0 VIN VIN outp outn xp xn vcmi VCMREF VDDC 0 VDDC 0 VDDC VDDC 0 0 VDDC 0 VDDC bp bn
 + cfp cfn snesense_scnet
-XOTA VDDC 0 xn xp outp outn cmfb vbp vbpc vbn snesense_ota
-XCMFB VDDC 0 outp outn cmfb VCMREF vbref VDDC 0 0 VDDC snesense_cmfb
+XCORE VDDC 0 xn xp outp outn outp outn cmfb vbp vbpc vbn VCMREF vbref VDDC 0 0 VDDC snesense_core
 XBUFP VDDC 0 outp toutp ibuf bufen snesense_buffer
 XBUFN VDDC 0 outn toutn ibuf bufen snesense_buffer
 VBEN bufen 0 0
@@ -56,7 +55,7 @@ XB vddbb_i vddcb_i irefb vcmref vin startup_copy
 .control
 set num_threads=1
 save v(ramp) i(vsba) i(vsca) i(vsbb) i(vscb) v(xa.vbp) v(xa.vbn) v(xa.vbref) v(xa.vbpc) v(xa.vcmi)
-+ v(xb.vbp) v(xb.vbn) v(xb.vbref) v(xb.vbpc) v(xb.vcmi) v(xa.xota.tail) v(xb.xota.tail) v(xa.cmfb)
++ v(xb.vbp) v(xb.vbn) v(xb.vbref) v(xb.vbpc) v(xb.vcmi) v(xa.xcore.xota.tail) v(xb.xcore.xota.tail) v(xa.cmfb)
 tran 5n 15u 0 20n uic
 meas tran t108 when v(ramp)=1.08 rise=1
 * the last instant each waveform leaves its +-5% band around its final value (at tstop)
@@ -79,7 +78,7 @@ foreach sig i(vsba) i(vsca) i(vsbb) i(vscb) v(xa.vbp) v(xa.vbn) v(xa.vbref) v(xa
 end
 let start_us = (tlast - t108)*1e6
 let vcmi_v = v(xa.vcmi)[length(time)-1]
-let tail_vsd_v = v(ramp)[length(time)-1] - v(xa.xota.tail)[length(time)-1]
+let tail_vsd_v = v(ramp)[length(time)-1] - v(xa.xcore.xota.tail)[length(time)-1]
 let ibias_ua = i(vsba)[length(time)-1]*1e6
 echo "start_us = $&start_us"
 echo "vcmi_v = $&vcmi_v"

@@ -17,7 +17,7 @@ XPH VDD VSS CLK TM_OFS TM_INJ BUF_EN PH1 PH1B PH1E PH1EB PH2 PH2B S1NN S1NNB S1N
 XBIAS VDD VSS IREF VBP VBPC VBN VBREF VCMI IBUF bufen snesense_bias
 * --- OTA + CMFB. Xp (fed from INP through Cs_p, fed back from OUTP through Cf_p) is the OTA's
 * inverting input
-XCORE VDD VSS xn xp OUTP OUTN cmfb VBP VBPC VBN VCMREF VBREF PH1 PH1B PH2 PH2B snesense_core
+XCORE VDD VSS xn xp OUTP OUTN OUTP OUTN cmfb VBP VBPC VBN VCMREF VBREF PH1 PH1B PH2 PH2B snesense_core
 * --- test buffers, powered down in normal mode
 XBUFP VDD VSS OUTP TOUTP IBUF bufen snesense_buffer
 XBUFN VDD VSS OUTN TOUTN IBUF bufen snesense_buffer

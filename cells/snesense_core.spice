@@ -1,8 +1,10 @@
-* snesense_core: the OTA with its switched-capacitor CMFB, the block that is drawn as one layout
-* (so that the channel can run on its extraction). CMFB (the OTA's CM control node) is a port
-* so that the phi2-held benches can give it its DC level.
-* Ports: VDD VSS INP INN OUTP OUTN CMFB VBP VBPC VBN VCMREF VBREF PH1 PH1B PH2 PH2B
-.subckt snesense_core VDD VSS INP INN OUTP OUTN CMFB VBP VBPC VBN VCMREF VBREF PH1 PH1B PH2 PH2B
+* snesense_core: the OTA with its switched-capacitor CMFB, drawn as one layout
+.include snesense_ota.spice
+.include snesense_cmfb.spice
+.subckt snesense_core VDD VSS INP INN OUTP OUTN SENP SENN CMFB VBP VBPC VBN VCMREF VBREF PH1 PH1B
++ PH2 PH2B
+* the CMFB senses SENP, SENN, which the top joins to OUTP, OUTN; apart here so that the loop bench
+* can break the common-mode loop at the OTA's outputs
 XOTA VDD VSS INP INN OUTP OUTN CMFB VBP VBPC VBN snesense_ota
-XCMFB VDD VSS OUTP OUTN CMFB VCMREF VBREF PH1 PH1B PH2 PH2B snesense_cmfb
+XCMFB VDD VSS SENP SENN CMFB VCMREF VBREF PH1 PH1B PH2 PH2B snesense_cmfb
 .ends snesense_core
