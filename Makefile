@@ -39,7 +39,7 @@ signoff: setup   ## signoff run on every configuration in signoff/ (its last lin
 sim: setup       ## one bench at one corner while designing: make sim BENCH=loop CORNER=tt
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-gmid: setup      ## gm/ID tables of sg13_lv_nmos/pmos at the five corners (build/gmid) and docs/gmid_*.png
+gmid: setup      ## gm/ID tables of sg13_lv_nmos/pmos at the five corners (build/gmid) and doc/gmid_*.png
 	$(PY) sizing/gmid.py --plots
 
 clean:           ## remove build/

@@ -58,7 +58,7 @@ XDUT vdd 0 inp inn outp outn toutp toutn clk iref vcmref tm_ofs tm_inj buf_en sn
 * (tran ... uic). The bias is up within the first cycle, and the SC CMFB, whose node has no DC
 * path, brings the CM within ~1 mV in 4 cycles, the cycles measure/channel.py does not judge.
 * (An operating point with the outputs and the CMFB node forced by .ic failed on 3 of 30
-* mismatch samples, and one without failed at tt, vincm 1.0; docs/failures.md.)
+* mismatch samples, and one without failed at tt, vincm 1.0; doc/failures.md.)
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn) v(inp) v(inn) i(vdd)

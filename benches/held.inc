@@ -12,9 +12,9 @@
 * tunnelling current: ~80 pA into the 224 um2 of CMFB sink gates, a few pA into the 48 um2 pair
 * gates. Held by 1 TOhm, X went to the tail (0.80 V); held by 1 GOhm, the CM path put the
 * outputs 115 mV high and X ~15 mV off, which moved the phase margins by 1 deg between 1 and
-* 10 GOhm (docs/failures.md). So rdc = rcm = 10 MOhm: under 2 mV of offset at any node; corners
+* 10 GOhm (doc/failures.md). So rdc = rcm = 10 MOhm: under 2 mV of offset at any node; corners
 * of 3.5 kHz (X, 4.5 pF) and 10 kHz (CMFB node, ~1.5 pF), three decades below the loops'
-* crossovers. Ten times either moves either phase margin by < 0.1 deg (docs/review.md).
+* crossovers. Ten times either moves either phase margin by < 0.1 deg (doc/design_review.rst).
 * They are noiseless (noisy=0): they stand for charge that the other phase leaves, not for a
 * resistor.
 .param rdc=1e7

@@ -36,7 +36,7 @@ RINN inn_s inn 50
 * --- mode bits as logic levels (until the sequencer drives them), changed in mid-phi2 with 1 ns
 * edges: TM_OFS and BUF_EN high for cycles 1-4, TM_INJ for cycles 3-4. All low at t = 0, so the
 * operating point is the normal mode's (with the buffers on there, 3 of 30 mismatch samples
-* found no operating point; docs/failures.md)
+* found no operating point; doc/failures.md)
 VTMO tm_ofs 0 PWL(0 0 {400n} 0 {401n} {vdd} {4*tper+400n} {vdd} {4*tper+401n} 0)
 VTMI tm_inj 0 PWL(0 0 {2*tper+400n} 0 {2*tper+401n} {vdd} {4*tper+400n} {vdd} {4*tper+401n} 0)
 VBEN buf_en 0 PWL(0 0 {400n} 0 {401n} {vdd} {4*tper+400n} {vdd} {4*tper+401n} 0)

@@ -1,42 +1,26 @@
-* phases: the phase generator's turn-off lead, dead times, mode retiming, edges and supply current
-*
-* What it measures and how. A 2 MHz clock drives snesense_phases with every output loaded by the
-* capacitance of the switch gates it will drive. Five cycles are simulated (2.6 us); the mode inputs
-* each toggle once, inside a phi2, so that their retiming on phi1's rise is seen:
-*   TM_OFS_IN rises at 900 ns (phi2 of cycle 1), TM_INJ_IN at 1400 ns (cycle 2), BUF_EN_IN at 1900 ns (cycle 3).
-* Windows (CLK rises at 50.5 + 500 k ns, falls at 300.5 + 500 k ns):
-*   W1 (phi1 -> phi2 at 800 ns, normal mode: S1n is S1NN)     W2 (phi2 -> phi1 at 1050 ns)
-*   W3 (phi1 -> phi2 at 1800 ns, test mode: S1NT, INJ active)  W4 (phi2 -> phi1 at 2050 ns, INJ active)
-* lead_ns: F6, switch turn-off instants, each where the gate crosses its own threshold:
-*   S3 (NMOS at VCMI)         off when PH1E < vcmi + vthn
-*   S1p, S1n (transmission gates passing vincm)  off when both the NMOS gate < vincm + vthn
-*   (that half never conducts when vincm + vthn >= vdd) and the PMOS gate > vincm - vthp;
-*   lead_ns = the smallest S1 turn-off minus S3 turn-off over S1p (PH1/PH1B) and S1n (S1NN/S1NNB in W1,
-*   S1NT/S1NTB in W3). lead50_ns is the same lead at 50% points (PH1E to PH1, W1).
-* dead_ns, dead_max_ns: at vdd/2, from the last output of one phase to switch off to the first output of the
-*   other to switch on (phi1 family: PH1 PH1B PH1E PH1EB and the active S1Nx pair; phi2: PH2 PH2B and INJ INJB
-*   when active), in W1..W4; the smallest and the largest gap.
-* retime_ns, retime_lead_ns: F7, TM_OFS's retimed change as seen at the switch drives (the earlier of S1NN falling
-*   and S1NT rising) after phi1 rises (the later of PH1 and PH1E at vdd/2), and PH1E's fall after the later one.
-*   retime_worst_ns, retime_lead_worst_ns: the same over all three bits (TM_INJ at its flop, BUF_EN at its pin).
-* edge_ns: the slowest 10-90% edge of PH1, PH1B, PH2, PH2B (W1, W2).
-* idd_ua: mean supply current over two whole cycles, 1550.5 to 2550.5 ns (INJ active, test mode).
-* Every measure starts from a sentinel of -1 and is checked before use; a failed one prints "NAME = failed".
-* meas keeps 7 digits, so instants near 2 us are good to 1 ps.
-* Run time: 78 s at tt, 80 s at ss_cold, 71 s at ff_hot (signoff sim signoff/snesense.toml phases, one ngspice thread).
+snesense phases: turn-off lead at the switch gates, dead times, mode retiming and edges
+* The phase generator drives the channel's own switches, so every phase line carries its real gate
+* load. Five cycles from power-up; the mode inputs each toggle once inside a phi2 (TM_OFS_IN at
+* 900 ns, TM_INJ_IN at 1400 ns, BUF_EN_IN at 1900 ns) so that their retiming on phi1's rise is seen.
+* Each switch is taken as off where its gate crosses its own threshold: S3 (NMOS at VCMI, read from
+* the bias block at that instant) at VCMI + vthn; S1p and S1n (transmission gates at vincm) when
+* their NMOS gate is below vincm + vthn (that half never conducts when this reaches VDD) and their
+* PMOS gate above vincm - vthp. Dead times are taken at VDD/2 between the last output of one phase
+* and the first of the other, in the two normal-mode and two test-mode transitions. meas keeps
+* 7 digits, so instants near 2 us are good to 1 ps.
 
 * ---- conditions: vdd is the corner's; vincm is the input common mode, overridden by the corner
 .param vincm=0.8
 * switch thresholds: VCMI at S3's source, and |Vth| of the switch devices with body effect
-.param vcmi=0.3 vthn=0.45 vthp=0.45
-.param vth_s3={vcmi+vthn} vth_s1n={vincm+vthn} vth_s1p={vincm-vthp}
+.param vthn=0.45 vthp=0.45
+.param vth_s1n={vincm+vthn} vth_s1p={vincm-vthp}
 .csparam vdd_v={vdd}
-.csparam vth_s3_v={vth_s3}
+.csparam vthn_v={vthn}
 .csparam vth_s1n_v={vth_s1n}
 .csparam vth_s1p_v={vth_s1p}
 
 * ---- supply
-Vdd vdd 0 {vdd}
+Vdd vdd 0 pwl(0 0 10n {vdd})
 
 * ---- clock: 2 MHz, 50% duty, 1 ns edges, through 100 Ohm
 Vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 249n 500n)
@@ -50,137 +34,133 @@ Rinj inj_src tm_inj_in 100
 Vbuf buf_src 0 pwl(0 0 1900n 0 1901n {vdd})
 Rbuf buf_src buf_en_in 100
 
-* ---- the block
-.include cells/snesense_phases.spice
-Xdut vdd 0 clk tm_ofs_in tm_inj_in buf_en_in ph1 ph1b ph1e ph1eb ph2 ph2b
-+ s1nn s1nnb s1nt s1ntb inj injb buf_en snesense_phases
-
-* ---- loads: capacitors to VSS standing for the gates of the switches each output drives,
-* until the real switches are connected (architecture.md, row phases)
-* PH1, PH1B: S1p, S4, S5 and the CMFB phi1 transmission gates
-Cph1 ph1 0 250f
-Cph1b ph1b 0 250f
-* PH1E, PH1EB: S3 (NMOS)
-Cph1e ph1e 0 60f
-Cph1eb ph1eb 0 30f
-* PH2, PH2B: S2, S6 and the CMFB phi2 switches
-Cph2 ph2 0 300f
-Cph2b ph2b 0 300f
-* S1n, normal and test mode
-Cs1nn s1nn 0 40f
-Cs1nnb s1nnb 0 40f
-Cs1nt s1nt 0 40f
-Cs1ntb s1ntb 0 40f
-* Cinj switches
-Cinj inj 0 30f
-Cinjb injb 0 30f
-* output buffers' enable
-Cbuf buf_en 0 20f
+* ---- the channel: the phase generator drives the real switch gates of the switched-capacitor network,
+* the CMFB and the buffers; ADC and tester loads as in the channel bench
+Vrefsup vrefsup 0 {vdd}
+Iref vrefsup iref 10u
+Riref vrefsup iref 10Meg
+Vcmr vcmref_s 0 0.6
+Rcmr vcmref_s vcmref 50
+Vinp inp_s 0 {vincm}
+Rinp inp_s inp 50
+Rinn inp_s inn 50
+Xcadp outp 0 cap_cmim w=36.46u l=36.46u
+Xcadn outn 0 cap_cmim w=36.46u l=36.46u
+Ctstp toutp 0 10p
+Ctstn toutn 0 10p
+.include cells/snesense.spice
+Xdut vdd 0 inp inn outp outn toutp toutn clk iref vcmref tm_ofs_in tm_inj_in buf_en_in snesense
 
 * ---- analysis
-.save v(clk) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(s1nn) v(s1nnb) v(s1nt) v(s1ntb)
-+ v(inj) v(injb) v(buf_en) v(xdut.tminj) i(vdd)
+.save v(clk) v(xdut.ph1) v(xdut.ph1b) v(xdut.ph1e) v(xdut.ph1eb) v(xdut.ph2) v(xdut.ph2b) v(xdut.s1nn) v(xdut.s1nnb) v(xdut.s1nt) v(xdut.s1ntb)
++ v(xdut.inj) v(xdut.injb) v(xdut.bufen) v(xdut.xph.tminj) v(xdut.vcmi)
 * 1 ns output step: the figures agree with a 0.1 ns step within 3 ps at tt, in 40% of the time
-.tran 1n 2600n
+.tran 1n 2600n uic
 
 .control
 run
 let vh = vdd_v/2
 let v10 = 0.1*vdd_v
 let v90 = 0.9*vdd_v
+let vcmi1 = -1
+meas tran vcmi1 find v(xdut.vcmi) at=790n
+let vcmi3 = -1
+meas tran vcmi3 find v(xdut.vcmi) at=1790n
+let vth_s3_1 = vcmi1 + vthn_v
+let vth_s3_3 = vcmi3 + vthn_v
 * the instants each measure finds go to phases_meas.txt in the run folder (a failed one still shows in the log)
 echo "phases: measured instants and edges, s" > phases_meas.txt
 
 * -- 50% crossings: t<window>_<signal>; falls and rises listed by window
 let t1_ph1 = -1
-meas tran t1_ph1 when v(ph1)=$&vh fall=1 td=700n >> phases_meas.txt
+meas tran t1_ph1 when v(xdut.ph1)=$&vh fall=1 td=700n >> phases_meas.txt
 let t1_ph1e = -1
-meas tran t1_ph1e when v(ph1e)=$&vh fall=1 td=700n >> phases_meas.txt
+meas tran t1_ph1e when v(xdut.ph1e)=$&vh fall=1 td=700n >> phases_meas.txt
 let t1_s1nn = -1
-meas tran t1_s1nn when v(s1nn)=$&vh fall=1 td=700n >> phases_meas.txt
+meas tran t1_s1nn when v(xdut.s1nn)=$&vh fall=1 td=700n >> phases_meas.txt
 let t1_ph1b = -1
-meas tran t1_ph1b when v(ph1b)=$&vh rise=1 td=700n >> phases_meas.txt
+meas tran t1_ph1b when v(xdut.ph1b)=$&vh rise=1 td=700n >> phases_meas.txt
 let t1_ph1eb = -1
-meas tran t1_ph1eb when v(ph1eb)=$&vh rise=1 td=700n >> phases_meas.txt
+meas tran t1_ph1eb when v(xdut.ph1eb)=$&vh rise=1 td=700n >> phases_meas.txt
 let t1_s1nnb = -1
-meas tran t1_s1nnb when v(s1nnb)=$&vh rise=1 td=700n >> phases_meas.txt
+meas tran t1_s1nnb when v(xdut.s1nnb)=$&vh rise=1 td=700n >> phases_meas.txt
 let t1_ph2 = -1
-meas tran t1_ph2 when v(ph2)=$&vh rise=1 td=700n >> phases_meas.txt
+meas tran t1_ph2 when v(xdut.ph2)=$&vh rise=1 td=700n >> phases_meas.txt
 let t1_ph2b = -1
-meas tran t1_ph2b when v(ph2b)=$&vh fall=1 td=700n >> phases_meas.txt
+meas tran t1_ph2b when v(xdut.ph2b)=$&vh fall=1 td=700n >> phases_meas.txt
 
 let t2_ph2 = -1
-meas tran t2_ph2 when v(ph2)=$&vh fall=1 td=950n >> phases_meas.txt
+meas tran t2_ph2 when v(xdut.ph2)=$&vh fall=1 td=950n >> phases_meas.txt
 let t2_ph2b = -1
-meas tran t2_ph2b when v(ph2b)=$&vh rise=1 td=950n >> phases_meas.txt
+meas tran t2_ph2b when v(xdut.ph2b)=$&vh rise=1 td=950n >> phases_meas.txt
 let t2_ph1 = -1
-meas tran t2_ph1 when v(ph1)=$&vh rise=1 td=950n >> phases_meas.txt
+meas tran t2_ph1 when v(xdut.ph1)=$&vh rise=1 td=950n >> phases_meas.txt
 let t2_ph1e = -1
-meas tran t2_ph1e when v(ph1e)=$&vh rise=1 td=950n >> phases_meas.txt
+meas tran t2_ph1e when v(xdut.ph1e)=$&vh rise=1 td=950n >> phases_meas.txt
 let t2_s1nn = -1
-meas tran t2_s1nn when v(s1nn)=$&vh rise=1 td=950n >> phases_meas.txt
+meas tran t2_s1nn when v(xdut.s1nn)=$&vh rise=1 td=950n >> phases_meas.txt
 let t2_ph1b = -1
-meas tran t2_ph1b when v(ph1b)=$&vh fall=1 td=950n >> phases_meas.txt
+meas tran t2_ph1b when v(xdut.ph1b)=$&vh fall=1 td=950n >> phases_meas.txt
 let t2_ph1eb = -1
-meas tran t2_ph1eb when v(ph1eb)=$&vh fall=1 td=950n >> phases_meas.txt
+meas tran t2_ph1eb when v(xdut.ph1eb)=$&vh fall=1 td=950n >> phases_meas.txt
 let t2_s1nnb = -1
-meas tran t2_s1nnb when v(s1nnb)=$&vh fall=1 td=950n >> phases_meas.txt
+meas tran t2_s1nnb when v(xdut.s1nnb)=$&vh fall=1 td=950n >> phases_meas.txt
 
 let t3_ph1 = -1
-meas tran t3_ph1 when v(ph1)=$&vh fall=1 td=1700n >> phases_meas.txt
+meas tran t3_ph1 when v(xdut.ph1)=$&vh fall=1 td=1700n >> phases_meas.txt
 let t3_ph1e = -1
-meas tran t3_ph1e when v(ph1e)=$&vh fall=1 td=1700n >> phases_meas.txt
+meas tran t3_ph1e when v(xdut.ph1e)=$&vh fall=1 td=1700n >> phases_meas.txt
 let t3_s1nt = -1
-meas tran t3_s1nt when v(s1nt)=$&vh fall=1 td=1700n >> phases_meas.txt
+meas tran t3_s1nt when v(xdut.s1nt)=$&vh fall=1 td=1700n >> phases_meas.txt
 let t3_ph1b = -1
-meas tran t3_ph1b when v(ph1b)=$&vh rise=1 td=1700n >> phases_meas.txt
+meas tran t3_ph1b when v(xdut.ph1b)=$&vh rise=1 td=1700n >> phases_meas.txt
 let t3_ph1eb = -1
-meas tran t3_ph1eb when v(ph1eb)=$&vh rise=1 td=1700n >> phases_meas.txt
+meas tran t3_ph1eb when v(xdut.ph1eb)=$&vh rise=1 td=1700n >> phases_meas.txt
 let t3_s1ntb = -1
-meas tran t3_s1ntb when v(s1ntb)=$&vh rise=1 td=1700n >> phases_meas.txt
+meas tran t3_s1ntb when v(xdut.s1ntb)=$&vh rise=1 td=1700n >> phases_meas.txt
 let t3_ph2 = -1
-meas tran t3_ph2 when v(ph2)=$&vh rise=1 td=1700n >> phases_meas.txt
+meas tran t3_ph2 when v(xdut.ph2)=$&vh rise=1 td=1700n >> phases_meas.txt
 let t3_ph2b = -1
-meas tran t3_ph2b when v(ph2b)=$&vh fall=1 td=1700n >> phases_meas.txt
+meas tran t3_ph2b when v(xdut.ph2b)=$&vh fall=1 td=1700n >> phases_meas.txt
 let t3_inj = -1
-meas tran t3_inj when v(inj)=$&vh rise=1 td=1700n >> phases_meas.txt
+meas tran t3_inj when v(xdut.inj)=$&vh rise=1 td=1700n >> phases_meas.txt
 let t3_injb = -1
-meas tran t3_injb when v(injb)=$&vh fall=1 td=1700n >> phases_meas.txt
+meas tran t3_injb when v(xdut.injb)=$&vh fall=1 td=1700n >> phases_meas.txt
 
 let t4_ph2 = -1
-meas tran t4_ph2 when v(ph2)=$&vh fall=1 td=1950n >> phases_meas.txt
+meas tran t4_ph2 when v(xdut.ph2)=$&vh fall=1 td=1950n >> phases_meas.txt
 let t4_ph2b = -1
-meas tran t4_ph2b when v(ph2b)=$&vh rise=1 td=1950n >> phases_meas.txt
+meas tran t4_ph2b when v(xdut.ph2b)=$&vh rise=1 td=1950n >> phases_meas.txt
 let t4_inj = -1
-meas tran t4_inj when v(inj)=$&vh fall=1 td=1950n >> phases_meas.txt
+meas tran t4_inj when v(xdut.inj)=$&vh fall=1 td=1950n >> phases_meas.txt
 let t4_injb = -1
-meas tran t4_injb when v(injb)=$&vh rise=1 td=1950n >> phases_meas.txt
+meas tran t4_injb when v(xdut.injb)=$&vh rise=1 td=1950n >> phases_meas.txt
 let t4_ph1 = -1
-meas tran t4_ph1 when v(ph1)=$&vh rise=1 td=1950n >> phases_meas.txt
+meas tran t4_ph1 when v(xdut.ph1)=$&vh rise=1 td=1950n >> phases_meas.txt
 let t4_ph1e = -1
-meas tran t4_ph1e when v(ph1e)=$&vh rise=1 td=1950n >> phases_meas.txt
+meas tran t4_ph1e when v(xdut.ph1e)=$&vh rise=1 td=1950n >> phases_meas.txt
 let t4_s1nt = -1
-meas tran t4_s1nt when v(s1nt)=$&vh rise=1 td=1950n >> phases_meas.txt
+meas tran t4_s1nt when v(xdut.s1nt)=$&vh rise=1 td=1950n >> phases_meas.txt
 let t4_ph1b = -1
-meas tran t4_ph1b when v(ph1b)=$&vh fall=1 td=1950n >> phases_meas.txt
+meas tran t4_ph1b when v(xdut.ph1b)=$&vh fall=1 td=1950n >> phases_meas.txt
 let t4_ph1eb = -1
-meas tran t4_ph1eb when v(ph1eb)=$&vh fall=1 td=1950n >> phases_meas.txt
+meas tran t4_ph1eb when v(xdut.ph1eb)=$&vh fall=1 td=1950n >> phases_meas.txt
 let t4_s1ntb = -1
-meas tran t4_s1ntb when v(s1ntb)=$&vh fall=1 td=1950n >> phases_meas.txt
+meas tran t4_s1ntb when v(xdut.s1ntb)=$&vh fall=1 td=1950n >> phases_meas.txt
 
 * -- switch turn-off instants at their own thresholds (F6), W1 and W3
 let s3_off1 = -1
-meas tran s3_off1 when v(ph1e)=$&vth_s3_v fall=1 td=700n >> phases_meas.txt
+meas tran s3_off1 when v(xdut.ph1e)=$&vth_s3_1 fall=1 td=700n >> phases_meas.txt
 let s3_off3 = -1
-meas tran s3_off3 when v(ph1e)=$&vth_s3_v fall=1 td=1700n >> phases_meas.txt
+meas tran s3_off3 when v(xdut.ph1e)=$&vth_s3_3 fall=1 td=1700n >> phases_meas.txt
 let s1p_p_off1 = -1
-meas tran s1p_p_off1 when v(ph1b)=$&vth_s1p_v rise=1 td=700n >> phases_meas.txt
+meas tran s1p_p_off1 when v(xdut.ph1b)=$&vth_s1p_v rise=1 td=700n >> phases_meas.txt
 let s1p_p_off3 = -1
-meas tran s1p_p_off3 when v(ph1b)=$&vth_s1p_v rise=1 td=1700n >> phases_meas.txt
+meas tran s1p_p_off3 when v(xdut.ph1b)=$&vth_s1p_v rise=1 td=1700n >> phases_meas.txt
 let s1n_p_off1 = -1
-meas tran s1n_p_off1 when v(s1nnb)=$&vth_s1p_v rise=1 td=700n >> phases_meas.txt
+meas tran s1n_p_off1 when v(xdut.s1nnb)=$&vth_s1p_v rise=1 td=700n >> phases_meas.txt
 let s1n_p_off3 = -1
-meas tran s1n_p_off3 when v(s1ntb)=$&vth_s1p_v rise=1 td=1700n >> phases_meas.txt
+meas tran s1n_p_off3 when v(xdut.s1ntb)=$&vth_s1p_v rise=1 td=1700n >> phases_meas.txt
 * NMOS halves: they conduct only while vincm + vthn < vdd; otherwise their turn-off instant is taken as 0
 let s1p_n_off1 = 0
 let s1p_n_off3 = 0
@@ -188,69 +168,61 @@ let s1n_n_off1 = 0
 let s1n_n_off3 = 0
 if vth_s1n_v < vdd_v
   let s1p_n_off1 = -1
-  meas tran s1p_n_off1 when v(ph1)=$&vth_s1n_v fall=1 td=700n >> phases_meas.txt
+  meas tran s1p_n_off1 when v(xdut.ph1)=$&vth_s1n_v fall=1 td=700n >> phases_meas.txt
   let s1p_n_off3 = -1
-  meas tran s1p_n_off3 when v(ph1)=$&vth_s1n_v fall=1 td=1700n >> phases_meas.txt
+  meas tran s1p_n_off3 when v(xdut.ph1)=$&vth_s1n_v fall=1 td=1700n >> phases_meas.txt
   let s1n_n_off1 = -1
-  meas tran s1n_n_off1 when v(s1nn)=$&vth_s1n_v fall=1 td=700n >> phases_meas.txt
+  meas tran s1n_n_off1 when v(xdut.s1nn)=$&vth_s1n_v fall=1 td=700n >> phases_meas.txt
   let s1n_n_off3 = -1
-  meas tran s1n_n_off3 when v(s1nt)=$&vth_s1n_v fall=1 td=1700n >> phases_meas.txt
+  meas tran s1n_n_off3 when v(xdut.s1nt)=$&vth_s1n_v fall=1 td=1700n >> phases_meas.txt
 end
 
 * -- edges, 10-90%, W1 and W2
 let e_ph1f = -1
-meas tran e_ph1f trig v(ph1) val=$&v90 fall=1 td=700n targ v(ph1) val=$&v10 fall=1 td=700n >> phases_meas.txt
+meas tran e_ph1f trig v(xdut.ph1) val=$&v90 fall=1 td=700n targ v(xdut.ph1) val=$&v10 fall=1 td=700n >> phases_meas.txt
 let e_ph1br = -1
-meas tran e_ph1br trig v(ph1b) val=$&v10 rise=1 td=700n targ v(ph1b) val=$&v90 rise=1 td=700n >> phases_meas.txt
+meas tran e_ph1br trig v(xdut.ph1b) val=$&v10 rise=1 td=700n targ v(xdut.ph1b) val=$&v90 rise=1 td=700n >> phases_meas.txt
 let e_ph2r = -1
-meas tran e_ph2r trig v(ph2) val=$&v10 rise=1 td=700n targ v(ph2) val=$&v90 rise=1 td=700n >> phases_meas.txt
+meas tran e_ph2r trig v(xdut.ph2) val=$&v10 rise=1 td=700n targ v(xdut.ph2) val=$&v90 rise=1 td=700n >> phases_meas.txt
 let e_ph2bf = -1
-meas tran e_ph2bf trig v(ph2b) val=$&v90 fall=1 td=700n targ v(ph2b) val=$&v10 fall=1 td=700n >> phases_meas.txt
+meas tran e_ph2bf trig v(xdut.ph2b) val=$&v90 fall=1 td=700n targ v(xdut.ph2b) val=$&v10 fall=1 td=700n >> phases_meas.txt
 let e_ph1r = -1
-meas tran e_ph1r trig v(ph1) val=$&v10 rise=1 td=950n targ v(ph1) val=$&v90 rise=1 td=950n >> phases_meas.txt
+meas tran e_ph1r trig v(xdut.ph1) val=$&v10 rise=1 td=950n targ v(xdut.ph1) val=$&v90 rise=1 td=950n >> phases_meas.txt
 let e_ph1bf = -1
-meas tran e_ph1bf trig v(ph1b) val=$&v90 fall=1 td=950n targ v(ph1b) val=$&v10 fall=1 td=950n >> phases_meas.txt
+meas tran e_ph1bf trig v(xdut.ph1b) val=$&v90 fall=1 td=950n targ v(xdut.ph1b) val=$&v10 fall=1 td=950n >> phases_meas.txt
 let e_ph2f = -1
-meas tran e_ph2f trig v(ph2) val=$&v90 fall=1 td=950n targ v(ph2) val=$&v10 fall=1 td=950n >> phases_meas.txt
+meas tran e_ph2f trig v(xdut.ph2) val=$&v90 fall=1 td=950n targ v(xdut.ph2) val=$&v10 fall=1 td=950n >> phases_meas.txt
 let e_ph2br = -1
-meas tran e_ph2br trig v(ph2b) val=$&v10 rise=1 td=950n targ v(ph2b) val=$&v90 rise=1 td=950n >> phases_meas.txt
+meas tran e_ph2br trig v(xdut.ph2b) val=$&v10 rise=1 td=950n targ v(xdut.ph2b) val=$&v90 rise=1 td=950n >> phases_meas.txt
 
 * -- retiming (F7): phi1's rise in cycles 2, 3, 4; the retimed changes; PH1E's falls after them
 let r2_ph1e = -1
-meas tran r2_ph1e when v(ph1e)=$&vh fall=1 td=1200n >> phases_meas.txt
+meas tran r2_ph1e when v(xdut.ph1e)=$&vh fall=1 td=1200n >> phases_meas.txt
 let r3_ph1 = -1
-meas tran r3_ph1 when v(ph1)=$&vh rise=1 td=1450n >> phases_meas.txt
+meas tran r3_ph1 when v(xdut.ph1)=$&vh rise=1 td=1450n >> phases_meas.txt
 let r3_ph1e = -1
-meas tran r3_ph1e when v(ph1e)=$&vh rise=1 td=1450n >> phases_meas.txt
+meas tran r3_ph1e when v(xdut.ph1e)=$&vh rise=1 td=1450n >> phases_meas.txt
 let r4_ph1e = -1
-meas tran r4_ph1e when v(ph1e)=$&vh fall=1 td=2200n >> phases_meas.txt
+meas tran r4_ph1e when v(xdut.ph1e)=$&vh fall=1 td=2200n >> phases_meas.txt
 * TM_OFS at the switch drives: S1NN falls and S1NT rises after cycle 2's phi1 rise
 let ofs_nn = -1
-meas tran ofs_nn when v(s1nn)=$&vh fall=1 td=950n >> phases_meas.txt
+meas tran ofs_nn when v(xdut.s1nn)=$&vh fall=1 td=950n >> phases_meas.txt
 let ofs_nt = -1
-meas tran ofs_nt when v(s1nt)=$&vh rise=1 td=950n >> phases_meas.txt
+meas tran ofs_nt when v(xdut.s1nt)=$&vh rise=1 td=950n >> phases_meas.txt
 * TM_INJ at its flop (INJ itself moves only in phi2); BUF_EN at its pin
 let inj_q = -1
-meas tran inj_q when v(xdut.tminj)=$&vh rise=1 td=1450n >> phases_meas.txt
+meas tran inj_q when v(xdut.xph.tminj)=$&vh rise=1 td=1450n >> phases_meas.txt
 let buf_q = -1
-meas tran buf_q when v(buf_en)=$&vh rise=1 td=1950n >> phases_meas.txt
+meas tran buf_q when v(xdut.bufen)=$&vh rise=1 td=1950n >> phases_meas.txt
 
-* -- supply current over two whole cycles
-* (sentinel +1: a supply's mean current reads negative)
-let idd_a = 1
-meas tran idd_a avg i(vdd) from=1550.5n to=2550.5n >> phases_meas.txt
 
 * -- every measure succeeded?
 let ok = 1
-foreach m t1_ph1 t1_ph1e t1_s1nn t1_ph1b t1_ph1eb t1_s1nnb t1_ph2 t1_ph2b t2_ph2 t2_ph2b t2_ph1 t2_ph1e t2_s1nn t2_ph1b t2_ph1eb t2_s1nnb t3_ph1 t3_ph1e t3_s1nt t3_ph1b t3_ph1eb t3_s1ntb t3_ph2 t3_ph2b t3_inj t3_injb t4_ph2 t4_ph2b t4_inj t4_injb t4_ph1 t4_ph1e t4_s1nt t4_ph1b t4_ph1eb t4_s1ntb s3_off1 s3_off3 s1p_p_off1 s1p_p_off3 s1n_p_off1 s1n_p_off3 s1p_n_off1 s1p_n_off3 s1n_n_off1 s1n_n_off3 e_ph1f e_ph1br e_ph2r e_ph2bf e_ph1r e_ph1bf e_ph2f e_ph2br r2_ph1e r3_ph1 r3_ph1e r4_ph1e ofs_nn ofs_nt inj_q buf_q
+foreach m vcmi1 vcmi3 t1_ph1 t1_ph1e t1_s1nn t1_ph1b t1_ph1eb t1_s1nnb t1_ph2 t1_ph2b t2_ph2 t2_ph2b t2_ph1 t2_ph1e t2_s1nn t2_ph1b t2_ph1eb t2_s1nnb t3_ph1 t3_ph1e t3_s1nt t3_ph1b t3_ph1eb t3_s1ntb t3_ph2 t3_ph2b t3_inj t3_injb t4_ph2 t4_ph2b t4_inj t4_injb t4_ph1 t4_ph1e t4_s1nt t4_ph1b t4_ph1eb t4_s1ntb s3_off1 s3_off3 s1p_p_off1 s1p_p_off3 s1n_p_off1 s1n_p_off3 s1p_n_off1 s1p_n_off3 s1n_n_off1 s1n_n_off3 e_ph1f e_ph1br e_ph2r e_ph2bf e_ph1r e_ph1bf e_ph2f e_ph2br r2_ph1e r3_ph1 r3_ph1e r4_ph1e ofs_nn ofs_nt inj_q buf_q
   if $m < 0
     echo "phases: measure $m failed"
     let ok = 0
   end
-end
-if idd_a > 0
-  echo "phases: measure idd_a failed"
-  let ok = 0
 end
 
 if ok > 0
@@ -355,11 +327,11 @@ if ok > 0
     let k = k + 1
   end
   let edge_ns = 1e9*vecmax(edges)
-  let idd_ua = -1e6*idd_a
+  let vcmi_v = vcmi1
 
-  print lead_ns lead50_ns dead_ns dead_max_ns retime_ns retime_lead_ns retime_worst_ns retime_lead_worst_ns edge_ns idd_ua
+  print lead_ns lead50_ns dead_ns dead_max_ns retime_ns retime_lead_ns retime_worst_ns retime_lead_worst_ns edge_ns vcmi_v
 else
-  foreach f lead_ns lead50_ns dead_ns dead_max_ns retime_ns retime_lead_ns retime_worst_ns retime_lead_worst_ns edge_ns idd_ua
+  foreach f lead_ns lead50_ns dead_ns dead_max_ns retime_ns retime_lead_ns retime_worst_ns retime_lead_worst_ns edge_ns vcmi_v
     echo "$f = failed"
   end
 end

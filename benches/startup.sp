@@ -1,22 +1,16 @@
 snesense startup: bias start on a supply ramp, with IREF before and after VDD
-* Measures: start_us, the later of the two cases below, from VDD reaching 1.08 V on its ramp
-* until every branch is within 5% of its final current and stays there; and vcmi_v, tail_vsd_v
-* (the OTA tail's Vsd, the F8 margin's first term) at the end of the run.
-* Two copies of the bias generator with its real loads (the OTA and its CMFB, the two powered-down
-* buffers, the switched-capacitor network with its phase lines held at phi1 levels, so S3 holds X
-* at VCMI and S5 shorts the outputs): copy A gets its 10 uA reference before the supply (the
-* reference's own rail is up from t = 0), copy B 1 us after the ramp has ended. The supply ramps
-* from 0 to vdd in 5 us from t = 0.5 us. Each copy has two supplies with the same ramp, the bias
-* block's (VDDB: every bias branch) and the rest (VDDC: the OTA's tail, branch and regulator
-* currents), and each supply current must settle within 5%; so must the bias's output lines
-* VBP, VBN, VBREF, VBPC, VCMI (within 5% of their final value).
-* A bias that never starts has no final current to settle to and prints no value.
-* Run time: 4 s on one core at tt (signoff sim).
+* Two copies of the bias generator with their real loads (the core, the powered-down buffers and the
+* switched-capacitor network, phase lines held at phi1 levels): copy A gets its 10 uA before the
+* supply, copy B 1 us after the ramp has ended. Each copy's bias block and the rest have separate
+* supplies on the same ramp. start_us, the later copy's time from VDD = 1.08 V until every supply
+* current and bias line stays within 5% of its final value, is printed only when every final value
+* lies in its design window, so a bias that never starts prints none. The run goes 25 us past the
+* 1.08 V instant, so a branch still moving at the end prints more than 20 us.
 .param vincm=0.8
 .param tr0=0.5u
 .param trise=5u
 .param tiref_b=6.5u
-.param tstop=15u
+.param tstop=31u
 * --- supply ramps (the same source waveform for both supplies of both copies)
 VRAMP ramp 0 PWL(0 0 {tr0} 0 {tr0+trise} {vdd})
 EDDBA vddba 0 ramp 0 1
@@ -55,10 +49,17 @@ XB vddbb_i vddcb_i irefb vcmref vin startup_copy
 .control
 set num_threads=1
 save v(ramp) i(vsba) i(vsca) i(vsbb) i(vscb) v(xa.vbp) v(xa.vbn) v(xa.vbref) v(xa.vbpc) v(xa.vcmi)
-+ v(xb.vbp) v(xb.vbn) v(xb.vbref) v(xb.vbpc) v(xb.vcmi) v(xa.xcore.xota.tail) v(xb.xcore.xota.tail) v(xa.cmfb)
-tran 5n 15u 0 20n uic
++ v(xb.vbp) v(xb.vbn) v(xb.vbref) v(xb.vbpc) v(xb.vcmi) v(xa.xcore.xota.tail) v(xb.xcore.xota.tail)
++ v(xa.xcore.xota.foldn) v(xb.xcore.xota.foldn) v(xa.xcore.xota.foldp) v(xb.xcore.xota.foldp) v(xa.cmfb)
+tran 5n 31u 0 20n uic
+let t108 = -1
 meas tran t108 when v(ramp)=1.08 rise=1
-* the last instant each waveform leaves its +-5% band around its final value (at tstop)
+if t108 < 0
+  echo "startup: the supply never reached 1.08 V"
+  quit 1
+end
+
+* last exit of each waveform from +-5% of its final value
 let tlast = 0
 foreach sig i(vsba) i(vsca) i(vsbb) i(vscb) v(xa.vbp) v(xa.vbn) v(xa.vbref) v(xa.vbpc) v(xa.vcmi) v(xb.vbp) v(xb.vbn) v(xb.vbref) v(xb.vbpc) v(xb.vcmi)
   let w = $sig
@@ -76,13 +77,56 @@ foreach sig i(vsba) i(vsca) i(vsbb) i(vscb) v(xa.vbp) v(xa.vbn) v(xa.vbref) v(xa
     let tlast = time[k]
   end
 end
-let start_us = (tlast - t108)*1e6
-let vcmi_v = v(xa.vcmi)[length(time)-1]
-let tail_vsd_v = v(ramp)[length(time)-1] - v(xa.xcore.xota.tail)[length(time)-1]
-let ibias_ua = i(vsba)[length(time)-1]*1e6
-echo "start_us = $&start_us"
+
+* final values of both copies
+let n = length(time) - 1
+let vdd_end = v(ramp)[n]
+let ibias_a = i(vsba)[n]*1e6
+let ibias_b = i(vsbb)[n]*1e6
+let icore_a = i(vsca)[n]*1e6
+let icore_b = i(vscb)[n]*1e6
+let vcmi_a = v(xa.vcmi)[n]
+let vcmi_b = v(xb.vcmi)[n]
+let tail_vsd_a = vdd_end - v(xa.xcore.xota.tail)[n]
+let tail_vsd_b = vdd_end - v(xb.xcore.xota.tail)[n]
+let pair_vsd_a = v(xa.xcore.xota.tail)[n] - v(xa.xcore.xota.foldn)[n]
+if v(xa.xcore.xota.tail)[n] - v(xa.xcore.xota.foldp)[n] < pair_vsd_a
+  let pair_vsd_a = v(xa.xcore.xota.tail)[n] - v(xa.xcore.xota.foldp)[n]
+end
+let pair_vsd_b = v(xb.xcore.xota.tail)[n] - v(xb.xcore.xota.foldn)[n]
+if v(xb.xcore.xota.tail)[n] - v(xb.xcore.xota.foldp)[n] < pair_vsd_b
+  let pair_vsd_b = v(xb.xcore.xota.tail)[n] - v(xb.xcore.xota.foldp)[n]
+end
+
+* design windows
+let ok = 1
+let ok = ok & (ibias_a gt 48) & (ibias_a lt 80) & (ibias_b gt 48) & (ibias_b lt 80)
+let ok = ok & (icore_a gt 190) & (icore_a lt 330) & (icore_b gt 190) & (icore_b lt 330)
+let ok = ok & (vcmi_a gt 0.10) & (vcmi_a lt 0.80) & (vcmi_b gt 0.10) & (vcmi_b lt 0.80)
+let ok = ok & (tail_vsd_a gt 0.25) & (tail_vsd_a lt 0.60) & (tail_vsd_b gt 0.25) & (tail_vsd_b lt 0.60)
+let ok = ok & (pair_vsd_a gt 0.15) & (pair_vsd_b gt 0.15)
+
+let ibias_ua = ibias_a
+let icore_ua = icore_a
+let vcmi_v = vcmi_a
+let tail_vsd_v = tail_vsd_a
+let pair_vsd_v = pair_vsd_a
+echo "ibias_ua = $&ibias_ua"
+echo "icore_ua = $&icore_ua"
 echo "vcmi_v = $&vcmi_v"
 echo "tail_vsd_v = $&tail_vsd_v"
-echo "ibias_ua = $&ibias_ua"
+echo "pair_vsd_v = $&pair_vsd_v"
+echo "ibias_b_ua = $&ibias_b"
+echo "icore_b_ua = $&icore_b"
+echo "vcmi_b_v = $&vcmi_b"
+echo "tail_vsd_b_v = $&tail_vsd_b"
+echo "pair_vsd_b_v = $&pair_vsd_b"
+echo "in_window = $&ok"
+if ok > 0
+  let start_us = (tlast - t108)*1e6
+  echo "start_us = $&start_us"
+else
+  echo "startup: a final current or line lies outside its design window; no start_us"
+end
 .endc
 .end

@@ -9,7 +9,7 @@
 * cascode regulators: 290 uA in all.
 * Why regulated cascodes: the kit's lv NMOS gives gm*ro of only 20..35 at L = 0.5..4 um
 * (sizing/gmid.py tables, tt and ss_cold), so a plain NMOS cascode over sinks that carry pair
-* plus branch current gives A0 ~ 57 dB at tt (docs/failures.md); a one-transistor regulator
+* plus branch current gives A0 ~ 57 dB at tt (doc/failures.md); a one-transistor regulator
 * per side lifts the lower output resistance by its own gain (~15).
 .subckt snesense_ota VDD VSS INP INN OUTP OUTN CMFB VBP VBPC VBN
 * --- input stage

@@ -5,7 +5,7 @@ Sweeps Vgs of one device per length (W = 5 um, ng = 1, Vsb = 0) at |Vds| = 0.3 V
 mos_ss, mos_ff of cornerMOSlv.lib; its vdd bounds the sweep; its temperature), reads the
 operating point from the kit's inner PSP instance (ids, gm, gds, vth, vdss, cgg, cgsol, cgdol), writes
 build/gmid/<device>_<corner>.csv, build/gmid/summary.txt and, with --plots,
-docs/gmid_nmos.png and docs/gmid_pmos.png.
+doc/gmid_nmos.png and doc/gmid_pmos.png.
 
     .venv/bin/python sizing/gmid.py [--out build/gmid] [--plots]
 
@@ -292,8 +292,8 @@ PLOT_L = (0.13, 0.5, 2.0, 8.0)
 PLOT_CORNERS = (("tt", "-"), ("ss_cold", ":"), ("ff_hot", "--"))
 
 
-def plots(out=DEFAULT_OUT, docs=ROOT / "docs", vds=0.3):
-    """docs/gmid_<nmos|pmos>.png: ID/W and gm*ro against gm/ID, tt, ss_cold, ff_hot."""
+def plots(out=DEFAULT_OUT, docs=ROOT / "doc", vds=0.3):
+    """doc/gmid_<nmos|pmos>.png: ID/W and gm*ro against gm/ID, tt, ss_cold, ff_hot."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -341,7 +341,7 @@ def plots(out=DEFAULT_OUT, docs=ROOT / "docs", vds=0.3):
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     p.add_argument("--out", default=str(DEFAULT_OUT), help="table folder (default build/gmid)")
-    p.add_argument("--plots", action="store_true", help="also write docs/gmid_nmos.png, gmid_pmos.png")
+    p.add_argument("--plots", action="store_true", help="also write doc/gmid_nmos.png, gmid_pmos.png")
     a = p.parse_args(argv)
     out = Path(a.out)
     for path in sweep(out):

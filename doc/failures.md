@@ -61,7 +61,7 @@ adds the note).
   hundreds (tens) of mV, and the operating point with it.
 - Fix: 10 MOhm, noiseless (noisy=0), in benches/held.inc: under 2 mV of offset at any node;
   the corners (3.5 kHz at X, 10 kHz at the CMFB node) are three decades below the crossovers,
-  and ten times the value moves either margin by < 0.1 deg (docs/review.md).
+  and ten times the value moves either margin by < 0.1 deg (doc/design_review.rst).
 ### The noise analysis stopped, then read 390 uV
 - Seen: first noise bench: "Too many iterations without convergence", then, once running,
   vn_phi2 = 390 uV input-referred.
