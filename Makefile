@@ -9,8 +9,11 @@ CONFIG := signoff/snesense.toml
 BENCH  ?= channel
 CORNER ?= tt
 RUNDIR := build/signoff/snesense.sim.channel/spec/channel
+CROSS  := crossings/snesense_crossings.toml
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs
+CROSS_BENCHES := loop buffer startup phases
 
-.PHONY: help setup run test pytest signoff sim gmid clean
+.PHONY: help setup run test pytest signoff sim gmid layout clean
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 17
@@ -41,6 +44,18 @@ sim: setup       ## one bench at one corner while designing: make sim BENCH=loop
 
 gmid: setup      ## gm/ID tables of sg13_lv_nmos/pmos at the five corners (build/gmid) and doc/gmid_*.png
 	$(PY) sizing/gmid.py --plots
+
+layout: setup    ## build/gds/snesense_core.gds from layout/core.py, and doc/layout_core.png
+	$(PY) layout/core.py --png
+
+crossings: setup ## the short benches and the channel at the crossings CI leaves out (build/crossings; not in CI)
+	@mkdir -p build/crossings
+	@set -e; for b in $(CROSS_BENCHES); do \
+	  signoff sim $(CROSS) $$b --corner $(CROSSINGS) -j 4 --out build/crossings/$$b | tee build/crossings/$$b.log; done
+	signoff sim $(CROSS) headroom --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,$(CROSSINGS) -j 4 \
+	  --out build/crossings/headroom | tee build/crossings/headroom.log
+	signoff sim $(CROSS) channel --corner $(CROSSINGS) --at vincm=0.6 -j 6 --out build/crossings/channel \
+	  | tee build/crossings/channel.log
 
 clean:           ## remove build/
 	rm -rf build

@@ -1,7 +1,4 @@
 snesense ota: open-loop gain of the OTA with its CMFB over the output swing, and beta's terms
-* The amplification phase held as transistors (phase lines at phi2 levels): the differential loop
-* through Cf is open at DC, the common-mode loop closed through its DC path. The OTA's inputs
-* reach the core through 0 V sources (VMP, VMN) that read the current into its input port.
 .param vincm=0.8
 .param rdc=1e7
 .param rcm=1e7
@@ -18,7 +15,8 @@ VIN vin_s 0 {vincm}
 RINP vin_s inp 50
 RINN vin_s inn 50
 
-* --- phase lines at phi2 levels, normal mode
+* --- the amplification phase held as transistors, normal mode: phase lines at phi2 levels
+* (high on vdd, low on VLOW); the differential loop through Cf is open at DC
 VLOW low 0 0
 
 .include cells/snesense.spice
@@ -27,6 +25,7 @@ XNET vdd 0 inp inn outp outn xp xn vcmi vcmref low vdd low vdd low low vdd low v
 + bp bn cfp cfn snesense_scnet
 XCORE vdd 0 xnc xpc outp outn outp outn cmfb vbp vbpc vbn vcmref vbref low vdd vdd low
 + snesense_core
+* current into the core's input ports
 VMP xp xpc 0
 VMN xn xnc 0
 XBUFP vdd 0 outp toutp ibuf low snesense_buffer
@@ -72,6 +71,8 @@ CAON aonr outn 1
 
 .control
 set num_threads=1
+* 200 Newton iterations a DC point: with the default 50 the sweep stopped at ff_hot
+option itl2=200
 
 * SC CMFB steady state: CMFB node = output CM - (VCMREF - VBREF), less the gate-current drop
 * across the DC path, which the SC CMFB does not have
@@ -87,7 +88,6 @@ let vocm_mv = ((v(outp) + v(outn))/2 - 0.6)*1e3
 set p_op = $curplot
 
 * capacitances at X at 1 MHz: X driven, then the bottom plates, then the outputs
-
 alter vaxp ac = 1
 alter vaxn ac = -1
 ac lin 1 1meg 1meg
@@ -117,32 +117,71 @@ let cgg_ff = real(cgg)*1e15
 let beta = cf_ff/(cf_ff + cs_ff + cp_ff)
 set p_c = $curplot
 
-* open-loop DC transfer: VXTP moves Xp (the OTA's INN)
-dc vxtp -0.6m 0.6m 0.5u
+* open-loop DC transfer: VXTP moves Xp (the OTA's INN). Two ops either side of zero place the
+* crossing; each half of the sweep then starts there and runs out to 0.7 V/A0 of input, so no
+* sweep starts from an output at its rail (that failed to converge)
+alter vxtp dc = 2u
+op
+let vod_a = v(outp) - v(outn)
+set p_a = $curplot
+alter vxtp dc = -2u
+op
+let vod_b = v(outp) - v(outn)
+let vod_a = {$p_a}.vod_a
+let slope = (vod_a - vod_b)/4u
+if slope > -100
+  echo "ota: no open-loop gain at the operating point"
+  quit 1
+end
+let x0 = -(vod_a + vod_b)/2/slope
+let span = -0.7/slope
+let xstep = span/600
+let xa = x0 - span/50
+let xb = x0 + span
+set p_b = $curplot
+dc vxtp $&xa $&xb $&xstep
+let vod = v(outp) - v(outn)
+let vid = v(xnc) - v(xpc)
+let gain = deriv(vod)/deriv(vid)
+let vid0 = 1
+let vidm1 = 1
+let vidm2 = 1
+let a0 = 0
+meas dc vid0 find vid when vod=0
+meas dc vidm1 find vid when vod=-0.1
+meas dc vidm2 find vid when vod=-0.2
+meas dc a0 find gain when vod=0
+if vid0 = 1 | vidm1 = 1 | vidm2 = 1 | a0 = 0
+  echo "ota: the differential output did not reach -200 mV within the sweep"
+  quit 1
+end
+let a0_db = db(a0)
+let a0_m100_db = db(-0.1/(vidm1 - vid0))
+let a0_m200_db = db(-0.2/(vidm2 - vid0))
+let vos_uv = vid0*1e6
+set p_m = $curplot
+let xa = {$p_b}.x0 + {$p_b}.span/50
+let xb = {$p_b}.x0 - {$p_b}.span
+let xstep = -{$p_b}.xstep
+dc vxtp $&xa $&xb $&xstep
 let vod = v(outp) - v(outn)
 let vid = v(xnc) - v(xpc)
 let vid0 = 1
 let vidp1 = 1
-let vidm1 = 1
 let vidp2 = 1
-let vidm2 = 1
 meas dc vid0 find vid when vod=0
 meas dc vidp1 find vid when vod=0.1
-meas dc vidm1 find vid when vod=-0.1
 meas dc vidp2 find vid when vod=0.2
-meas dc vidm2 find vid when vod=-0.2
-if vid0 = 1 | vidp1 = 1 | vidm1 = 1 | vidp2 = 1 | vidm2 = 1
-  echo "ota: the differential output did not reach -200..+200 mV within the sweep"
+if vid0 = 1 | vidp1 = 1 | vidp2 = 1
+  echo "ota: the differential output did not reach +200 mV within the sweep"
   quit 1
 end
-let gain = deriv(vod)/deriv(vid)
-let a0 = 0
-meas dc a0 find gain when vod=0
-let a0_db = db(a0)
 let a0_p100_db = db(0.1/(vidp1 - vid0))
-let a0_m100_db = db(-0.1/(vidm1 - vid0))
 let a0_p200_db = db(0.2/(vidp2 - vid0))
-let a0_m200_db = db(-0.2/(vidm2 - vid0))
+let a0_db = {$p_m}.a0_db
+let a0_m100_db = {$p_m}.a0_m100_db
+let a0_m200_db = {$p_m}.a0_m200_db
+let vos_uv = {$p_m}.vos_uv
 let a0_min_db = a0_db
 if a0_p100_db < a0_min_db
   let a0_min_db = a0_p100_db
@@ -156,7 +195,6 @@ end
 if a0_m200_db < a0_min_db
   let a0_min_db = a0_m200_db
 end
-let vos_uv = vid0*1e6
 
 let cs_ff = {$p_c}.cs_ff
 let cf_ff = {$p_c}.cf_ff

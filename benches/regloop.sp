@@ -1,23 +1,23 @@
 snesense regloop: step responses of the regulated-cascode loops, two in the OTA and two in the bias
-* The amplification phase held as transistors (benches/held.inc, phase 2) with each output held at
-* 0.6 V through 100 Ohm, so the differential and common-mode loops do not act within the window.
-* OTA: a 2 mV step on the CMFB port steps the sink current into both folding nodes; each
-* regulator's output (gcn, gcp) then follows -(1/gm_cascode) T/(1+T) of its own loop.
-* Bias: a 100 nA step into each replica regulator's output (vbn_g, vbr_g, inner nets of the
-* schematic bias block); the regulated node (vbn_d, vbr_d) follows (1/gm_regulator) T/(1+T).
 .param vincm=0.8
 .param phase=2
 .include benches/held.inc
 
 * --- output hold
+* each output held at 0.6 V through 100 Ohm, so the differential and common-mode loops do not
+* act within the 40 ns window and only the regulators respond
 VHOLD vhold 0 0.6
 RHOP outp vhold 100
 RHON outn vhold 100
 
-* --- steps at 5 ns: CMFB port through 100 pF (the CMFB node's 10 MOhm DC path stays in place)
+* --- steps at 5 ns
+* OTA, from its CMFB port: 2 mV through 100 pF (the node's 10 MOhm DC path stays) steps the sink
+* current into both folding nodes, and each regulator's output (gcn, gcp) follows its own loop
 VSTC stc_s 0 pulse(0 2m 5n 20p 20p 1 2)
 RSTC stc_s stc 50
 CSTC stc cmfb 100p
+* bias: 100 nA into each replica regulator's output (inner nets of the schematic bias block); the
+* regulated node (vbn_d, vbr_d) follows
 ISTN 0 xbias.vbn_g pulse(0 100n 5n 20p 20p 1 2)
 RSTN xbias.vbn_g 0 1G
 ISTR 0 xbias.vbr_g pulse(0 100n 5n 20p 20p 1 2)
@@ -28,10 +28,12 @@ set num_threads=1
 op
 let vshift = 0.6 - v(vbref)
 alter vsh dc = vshift
-save v(xcore.xota.gcn) v(xcore.xota.gcp) v(xbias.vbn_d) v(xbias.vbr_d) v(xcore.xota.foldn) v(xbias.vbn_g) v(cmfb)
+save v(xcore.xota.gcn) v(xcore.xota.gcp) v(xbias.vbn_d) v(xbias.vbr_d)
 tran 10p 45n
 
-* overshoot of each response beyond its value at 40 ns, in % of the step
+* overshoot beyond the value at 40 ns, in % of the step
+let k = 0
+let osv = vector(4)
 foreach node xcore.xota.gcn xcore.xota.gcp xbias.vbn_d xbias.vbr_d
   let y0 = 0
   let yf = 0
@@ -43,15 +45,33 @@ foreach node xcore.xota.gcn xcore.xota.gcp xbias.vbn_d xbias.vbr_d
   meas tran ylo min v($node) from=5n to=40n
   let step = yf - y0
   if abs(step) < 1e-4
-    echo "regloop: no step at $node"
+    echo "regloop: no response at $node"
     quit 1
   end
   if step > 0
-    let os = (yhi - yf)/step*100
+    let osv[k] = (yhi - yf)/step*100
   else
-    let os = (ylo - yf)/step*100
+    let osv[k] = (ylo - yf)/step*100
   end
-  echo "os $node = $&os"
+  let k = k + 1
 end
+let os_gcn_pct = osv[0]
+let os_gcp_pct = osv[1]
+let os_vbn_pct = osv[2]
+let os_vbr_pct = osv[3]
+let ota_os_pct = os_gcn_pct
+if os_gcp_pct > ota_os_pct
+  let ota_os_pct = os_gcp_pct
+end
+let bias_os_pct = os_vbn_pct
+if os_vbr_pct > bias_os_pct
+  let bias_os_pct = os_vbr_pct
+end
+echo "os_gcn_pct = $&os_gcn_pct"
+echo "os_gcp_pct = $&os_gcp_pct"
+echo "os_vbn_pct = $&os_vbn_pct"
+echo "os_vbr_pct = $&os_vbr_pct"
+echo "ota_os_pct = $&ota_os_pct"
+echo "bias_os_pct = $&bias_os_pct"
 .endc
 .end

@@ -1,0 +1,36 @@
+snesense headroom: Vsd margins of the OTA's tail and input pair and of the VCMI sink, in phi1
+* The held sampling phase: S3 holds the OTA inputs at VCMI. Each margin is the device's |Vds| minus
+* its saturation voltage (PSP's vdss) at the operating point, so the bench needs the schematic
+* (signoff sim ... --schematic: device names).
+.param vincm=0.8
+.param phase=1
+.include benches/held.inc
+.control
+set num_threads=1
+op
+let vshift = 0.6 - v(vbref)
+alter vsh dc = vshift
+op
+let tail_vsd_v = v(vdd) - v(xcore.xota.tail)
+let tail_margin_v = tail_vsd_v - abs(@n.xcore.xota.xmt.nsg13_lv_pmos[vdss])
+let pair_vsd_v = v(xcore.xota.tail) - v(xcore.xota.foldn)
+let pair_margin_v = pair_vsd_v - abs(@n.xcore.xota.xm1.nsg13_lv_pmos[vdss])
+let pair_vsd2 = v(xcore.xota.tail) - v(xcore.xota.foldp)
+let pair_margin2 = pair_vsd2 - abs(@n.xcore.xota.xm2.nsg13_lv_pmos[vdss])
+if pair_margin2 < pair_margin_v
+  let pair_margin_v = pair_margin2
+end
+let vcmi_v = v(vcmi)
+let vcmi_sink_margin_v = v(vcmi) - @n.xbias.xmn5.nsg13_lv_nmos[vdss]
+let vcmi_sink_ua = @n.xbias.xmn5.nsg13_lv_nmos[ids]*1e6
+let tail_ua = abs(@n.xcore.xota.xmt.nsg13_lv_pmos[ids])*1e6
+echo "vcmi_v = $&vcmi_v"
+echo "tail_vsd_v = $&tail_vsd_v"
+echo "tail_margin_v = $&tail_margin_v"
+echo "pair_vsd_v = $&pair_vsd_v"
+echo "pair_margin_v = $&pair_margin_v"
+echo "vcmi_sink_margin_v = $&vcmi_sink_margin_v"
+echo "vcmi_sink_ua = $&vcmi_sink_ua"
+echo "tail_ua = $&tail_ua"
+.endc
+.end
