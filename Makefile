@@ -1,6 +1,6 @@
 # snesense: the index of what can be run. `make help` lists the targets.
 # Tools the project needs on PATH: ngspice (45), signoff (the project's sign-off), python3 (3.11).
-# Python packages (numpy, pytest, matplotlib) go into .venv, which every target makes first.
+# Python packages (requirements.txt) go into .venv, which every target makes first.
 
 VENV   := .venv
 PY     := $(VENV)/bin/python
@@ -13,7 +13,7 @@ CROSS  := crossings/snesense_crossings.toml
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs
 CROSS_BENCHES := loop buffer startup phases
 
-.PHONY: help setup run test pytest signoff sim gmid layout clean
+.PHONY: help setup run test pytest signoff sim gmid layout crossings clean
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 17
@@ -35,7 +35,7 @@ test: pytest signoff  ## all tests: the measurement scripts' tests, then signoff
 pytest: setup    ## the Python tests (measurement scripts)
 	$(PY) -m pytest -q tests
 
-signoff: setup   ## signoff run on every configuration in signoff/ (its last line is the verdict)
+signoff: layout  ## signoff run on every configuration in signoff/ (its last line is the verdict)
 	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c -v"; signoff run $$c -v; done
 
@@ -48,7 +48,7 @@ gmid: setup      ## gm/ID tables of sg13_lv_nmos/pmos at the five corners (build
 layout: setup    ## build/gds/snesense_core.gds from layout/core.py, and doc/layout_core.png
 	$(PY) layout/core.py --png
 
-crossings: setup ## the short benches and the channel at the crossings CI leaves out (build/crossings; not in CI)
+crossings: layout ## the short benches and the channel at the crossings CI leaves out (build/crossings; not in CI)
 	@mkdir -p build/crossings
 	@set -e; for b in $(CROSS_BENCHES); do \
 	  signoff sim $(CROSS) $$b --corner $(CROSSINGS) -j 4 --out build/crossings/$$b | tee build/crossings/$$b.log; done

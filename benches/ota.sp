@@ -19,7 +19,12 @@ RINN vin_s inn 50
 * (high on vdd, low on VLOW); the differential loop through Cf is open at DC
 VLOW low 0 0
 
+* the leaves beside the core, named here too for the core's own configuration, which lists only
+* the core
 .include cells/snesense.spice
+.include cells/snesense_bias.spice
+.include cells/snesense_scnet.spice
+.include cells/snesense_buffer.spice
 XBIAS vdd 0 iref vbp vbpc vbn vbref vcmi ibuf low snesense_bias
 XNET vdd 0 inp inn outp outn xp xn vcmi vcmref low vdd low vdd low low vdd low vdd low vdd
 + bp bn cfp cfn snesense_scnet
@@ -160,19 +165,19 @@ let a0_m100_db = db(-0.1/(vidm1 - vid0))
 let a0_m200_db = db(-0.2/(vidm2 - vid0))
 let vos_uv = vid0*1e6
 set p_m = $curplot
-let xa = {$p_b}.x0 + {$p_b}.span/50
+* the second half starts at the crossing itself and takes its zero from the first half
+let xa = {$p_b}.x0
 let xb = {$p_b}.x0 - {$p_b}.span
 let xstep = -{$p_b}.xstep
 dc vxtp $&xa $&xb $&xstep
 let vod = v(outp) - v(outn)
 let vid = v(xnc) - v(xpc)
-let vid0 = 1
+let vid0 = {$p_m}.vid0
 let vidp1 = 1
 let vidp2 = 1
-meas dc vid0 find vid when vod=0
 meas dc vidp1 find vid when vod=0.1
 meas dc vidp2 find vid when vod=0.2
-if vid0 = 1 | vidp1 = 1 | vidp2 = 1
+if vidp1 = 1 | vidp2 = 1
   echo "ota: the differential output did not reach +200 mV within the sweep"
   quit 1
 end

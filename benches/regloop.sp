@@ -35,14 +35,18 @@ tran 10p 45n
 let k = 0
 let osv = vector(4)
 foreach node xcore.xota.gcn xcore.xota.gcp xbias.vbn_d xbias.vbr_d
-  let y0 = 0
-  let yf = 0
-  let yhi = 0
-  let ylo = 0
+  let y0 = -1
+  let yf = -1
+  let yhi = -1
+  let ylo = -1
   meas tran y0 find v($node) at=4.9n
   meas tran yf find v($node) at=40n
   meas tran yhi max v($node) from=5n to=40n
   meas tran ylo min v($node) from=5n to=40n
+  if y0 < 0 | yf < 0 | yhi < 0 | ylo < 0
+    echo "regloop: no waveform at $node"
+    quit 1
+  end
   let step = yf - y0
   if abs(step) < 1e-4
     echo "regloop: no response at $node"

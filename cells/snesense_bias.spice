@@ -31,11 +31,12 @@ XMN3C VBREF vbr_g vbr_d VSS sg13_lv_nmos w=5u l=1u ng=1
 XMN3 vbr_d VBREF VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 XMA3 vbr_g vbr_d VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 XML3 vbr_g VBP VDD VDD sg13_lv_pmos w=5u l=1.5u ng=1
-* --- VBPC: self-biased wide-swing stack at 10 uA; the upper device (gate on VBPC, triode)
-* drops the Vsd that the OTA's branch sources get (0.29 V at tt in the sizing deck, Vsd,sat 0.20 V); the lower
-* one is a replica of the PMOS cascode at its density (2 uA/um, L = 0.5 um)
-XMP3 vbpc_s VBPC VDD VDD sg13_lv_pmos w=1.5u l=1.5u ng=1
-XMP4 VBPC VBPC vbpc_s VDD sg13_lv_pmos w=5u l=0.5u ng=1
+* --- VBPC: self-biased wide-swing stack at 10 uA
+* triode device: drops the Vsd that the OTA's branch sources get; 2 um rather than 1.5 um, so the
+* sources keep less of the 0.48 V above a 0.6 V output at ss_hot and the cascodes more
+XMP3 vbpc_s VBPC VDD VDD sg13_lv_pmos w=2u l=1.5u ng=1
+* replica of the PMOS cascode at its density (0.67 uA/um, L = 0.5 um)
+XMP4 VBPC VBPC vbpc_s VDD sg13_lv_pmos w=15u l=0.5u ng=3
 XMN4 VBPC IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 * --- VCMI: 10 uA through R then a replica of one input-pair device at the pair's density
 * (0.625 uA/um, L = 0.3 um, bulk on its source as in the OTA), so the tail's Vsd is I*R at any VDD

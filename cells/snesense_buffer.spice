@@ -25,10 +25,11 @@ XMBQ nbias pbias VDD VDD sg13_lv_pmos w=8u l=1u ng=2
 XMBD nbias nbias VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 
 * first stage
-* tail: 8 units, 40.6 uA tt, 34.9 ss_cold, 45.8 ff_cold; Vds 0.26 V against Vdsat 0.17 V at ss_cold
+* tail: 8 units, 40.6 uA tt, 34.9 ss_cold, 45.8 ff_cold; at IN = 0.45 V, ss_cold, its Vds is 0.14 V
+* against Vdsat 0.17 V and it loses 8%, within the settling budget there (86 ns)
 XMT tail nbias VSS VSS sg13_lv_nmos w=16u l=2u ng=8
-* NMOS pair, as IN reaches 0.75 V at 1.08 V; L = 2 um for Vth 0.22 V (tt), so the tail keeps its
-* Vds at IN = 0.45 V; gm/ID 19.5, gm1 396 uS at 20.3 uA (tt); W*L 100 um2 for offset
+* NMOS pair, as IN reaches 0.75 V at 1.08 V; L = 2 um for Vth 0.22 V (tt), leaving the tail its
+* Vds; gm/ID 19.5, gm1 396 uS at 20.3 uA (tt); W*L 100 um2 for offset
 XM1 mirp INN tail VSS sg13_lv_nmos w=50u l=2u ng=10
 XM2 stg1 gin tail VSS sg13_lv_nmos w=50u l=2u ng=10
 * mirror: W*L 45 um2, offset sigma 0.76 mV with the pair (30 samples, tt); L = 0.7 um puts its pole

@@ -46,7 +46,8 @@ XMLP gcp VBP VDD VDD sg13_lv_pmos w=5u l=1.5u ng=1
 * branch sources: 40 uA at 1 uA/um on VBP; W*L = 60 um2 for offset (F3)
 XMPN srcn VBP VDD VDD sg13_lv_pmos w=40u l=1.5u ng=4
 XMPP srcp VBP VDD VDD sg13_lv_pmos w=40u l=1.5u ng=4
-* PMOS cascodes: 40 uA at 2 uA/um, L = 0.5 um: gm*ro ~56 at tt, Vsd,sat ~0.17 V
-XMQN OUTN VBPC srcn VDD sg13_lv_pmos w=20u l=0.5u ng=4
-XMQP OUTP VBPC srcp VDD sg13_lv_pmos w=20u l=0.5u ng=4
+* PMOS cascodes: 40 uA at 0.67 uA/um, L = 0.5 um. At 2 uA/um (20 um) they sat in triode at ss_hot
+* (Vsd 0.18 V against vdss 0.21 V) and A0 over +-200 mV fell to 62.3 dB (ota bench)
+XMQN OUTN VBPC srcn VDD sg13_lv_pmos w=60u l=0.5u ng=12
+XMQP OUTP VBPC srcp VDD sg13_lv_pmos w=60u l=0.5u ng=12
 .ends snesense_ota

@@ -66,8 +66,8 @@ XS1NTN bn S1NT INP VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XS1NTP bn S1NTB INP VDD sg13_lv_pmos w=8u l=0.13u ng=2
 * --- S2: shorts the bottom plates in phi2 (in series with Cs during charge transfer, F2):
 * Ron ~0.3 kOhm at tt by hand (budget 1.5 kOhm at ss_cold; F2's table is open)
-XS2N bp PH2 bn VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XS2P bp PH2B bn VDD sg13_lv_pmos w=16u l=0.13u ng=4
+XS2N bp PH2 bn VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XS2P bp PH2B bn VDD sg13_lv_pmos w=32u l=0.13u ng=8
 * --- S3: top plates to VCMI (0.37 V at tt, startup bench) on the early phase, NMOS only (Vgs ~0.85 V at tt);
 * small, as its charge lands on X when it opens first
 XS3P xp PH1E VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1
@@ -81,10 +81,10 @@ XS4NP cfn PH1B VCMREF VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XS5N OUTP PH1 OUTN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XS5P OUTP PH1B OUTN VDD sg13_lv_pmos w=4u l=0.13u ng=1
 * --- S6: Cf to the outputs in phi2, inside the loop: Ron*Cf ~0.6 ns at tt by hand (budget 2 ns)
-XS6PN cfp PH2 OUTP VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XS6PP cfp PH2B OUTP VDD sg13_lv_pmos w=8u l=0.13u ng=2
-XS6NN cfn PH2 OUTN VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XS6NP cfn PH2B OUTN VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XS6PN cfp PH2 OUTP VSS sg13_lv_nmos w=12u l=0.13u ng=3
+XS6PP cfp PH2B OUTP VDD sg13_lv_pmos w=24u l=0.13u ng=6
+XS6NN cfn PH2 OUTN VSS sg13_lv_nmos w=12u l=0.13u ng=3
+XS6NP cfn PH2B OUTN VDD sg13_lv_pmos w=24u l=0.13u ng=6
 * --- Cinj drives: injp at VCMREF unless INJ (phi2 and TM_INJ), then VSS; injn the opposite
 XIJPHN injp INJB VCMREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XIJPHP injp INJ VCMREF VDD sg13_lv_pmos w=1u l=0.13u ng=1

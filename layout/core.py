@@ -260,13 +260,13 @@ def draw_pmos_sources():
 
 def draw_pmos_cascodes():
     """VBPC row: XMQN and XMQP mirrored, dummies outside; shares the VBP row's ntap."""
-    half = [dict(kind="pmos", wf=5, l=0.5, ng=1, x=-4.42 - 0.8 - width(0.5, 1), nets=["VDD", "VDD"],
-                 gate=None, jumper=0),
-            dict(kind="pmos", wf=5, l=0.5, ng=4, x=-4.42, nets=["srcn", "OUTN"] * 2 + ["srcn"], gate="VBPC")]
+    x = -0.6 - width(0.5, 12)
+    half = [dict(kind="pmos", wf=5, l=0.5, ng=1, x=x - 0.8 - width(0.5, 1), nets=["VDD"] * 2, gate=None, jumper=0),
+            dict(kind="pmos", wf=5, l=0.5, ng=12, x=x, nets=["srcn", "OUTN"] * 6 + ["srcn"], gate="VBPC")]
     lines = {n: track(n, Y_VBPC - y) for n, y in (("srcn", 1.2), ("srcp", 1.2), ("OUTN", 3.6), ("OUTP", 3.6))}
     gate = track("VBPC")
     draw_row(top, mirrored(half), Y_VBPC, -1, lines, [gate], rail="VDD")
-    rect(top, NWELL, -6.8, Y_VBPC - 5 - 0.56 - 0.3, 6.8, Y_VBPC + 0.5)
+    rect(top, NWELL, half[0]["x"] - 0.4, Y_VBPC - 5 - 0.56 - 0.3, -half[0]["x"] + 0.4, Y_VBPC + 0.5)
     label("VBPC", 2, 0.0, gate.y)
     return lines
 
