@@ -1,11 +1,4 @@
-* snesense_scnet: the switched-capacitor gain-of-8 network of the channel: Cs, Cf, Cinj as
-* cap_cmim unit cells, switches S1..S6 and the Cinj drives as kit transistors, and the estimated
-* wire loads of its signal nets (kit cparasitic).
-* Ports: VDD VSS INP INN OUTP OUTN XP XN VCMI VCMREF PH1 PH1B PH1E PH2 PH2B S1NN S1NNB S1NT S1NTB
-*        INJ INJB BP BN CFP CFN
-* Budgets (architecture, switches; tt first cut): S1 Ron*Cs <= 25 ns, S2 Ron <= 1.5 kOhm,
-* S6 Ron*Cf <= 2 ns at ss_cold. BP, BN (bottom plates) and CFP, CFN (Cf's output plates) are
-* ports for the held-phase benches.
+* snesense_scnet: switched-capacitor gain-of-8 network
 .subckt snesense_scnet VDD VSS INP INN OUTP OUTN XP XN VCMI VCMREF PH1 PH1B PH1E PH2 PH2B
 + S1NN S1NNB S1NT S1NTB INJ INJB BP BN CFP CFN
 * --- Cs: 16 units of 250 fF (12.86 um square cap_cmim: 248 fF area + 2 fF edge) a side = 4.0 pF
@@ -52,9 +45,8 @@ XCFN2 xn cfn cap_cmim w=12.86u l=12.86u
 * --- Cinj: a quarter unit (6.40 um square, 62.5 fF) a side, always on X; plate inj[pn]
 XCIP xp injp cap_cmim w=6.40u l=6.40u
 XCIN xn injn cap_cmim w=6.40u l=6.40u
-* --- S1: bottom-plate sampling switches, transmission gates at 0.6..1.0 V (vincm); Ron ~0.6 kOhm
-* at tt, 0.8 V (a hand estimate from the gm/ID tables; the on-resistance table of F2 is open):
-* Ron*Cs ~2.4 ns << 25 ns budget (architecture, switches)
+* --- S1: bottom-plate sampling switches
+* Ron*Cs 20.6 ns at ss_cold, vincm 0.6 V (switches bench), where both halves are near threshold
 XS1PN bp PH1 INP VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XS1PP bp PH1B INP VDD sg13_lv_pmos w=8u l=0.13u ng=2
 * S1n, normal mode: INN onto Cs_n in phi1 when TM_OFS = 0
@@ -64,12 +56,13 @@ XS1NNP bn S1NNB INN VDD sg13_lv_pmos w=8u l=0.13u ng=2
 * channel's own offset)
 XS1NTN bn S1NT INP VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XS1NTP bn S1NTB INP VDD sg13_lv_pmos w=8u l=0.13u ng=2
-* --- S2: shorts the bottom plates in phi2 (in series with Cs during charge transfer, F2):
-* Ron ~0.3 kOhm at tt by hand (budget 1.5 kOhm at ss_cold; F2's table is open)
+* --- S2: bottom plates shorted in phi2, in series with Cs during charge transfer
+* 1.29 kOhm at ss_cold, vincm 0.6 V (switches bench); half this width read 2.58 kOhm
 XS2N bp PH2 bn VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XS2P bp PH2B bn VDD sg13_lv_pmos w=32u l=0.13u ng=8
-* --- S3: top plates to VCMI (0.37 V at tt, startup bench) on the early phase, NMOS only (Vgs ~0.85 V at tt);
-* small, as its charge lands on X when it opens first
+* --- S3: top plates to VCMI on the early phase
+* NMOS only: VCMI is 0.25..0.66 V, so its Vgs is VDD - VCMI >= 0.66 V; small, as its charge lands
+* on X when it opens first
 XS3P xp PH1E VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XS3N xn PH1E VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * --- S4: Cf output plates to VCMREF in phi1 (no OTA current through it: F1)
@@ -80,7 +73,9 @@ XS4NP cfn PH1B VCMREF VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * --- S5: OUTP to OUTN in phi1 (zero differential at rest; the CMFB holds the CM)
 XS5N OUTP PH1 OUTN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XS5P OUTP PH1B OUTN VDD sg13_lv_pmos w=4u l=0.13u ng=1
-* --- S6: Cf to the outputs in phi2, inside the loop: Ron*Cf ~0.6 ns at tt by hand (budget 2 ns)
+* --- S6: Cf to the outputs in phi2, inside the loop
+* Ron*Cf 1.55 ns at ss_cold, worst over 0.45..0.75 V (switches bench); a third of this width
+* read 4.65 ns
 XS6PN cfp PH2 OUTP VSS sg13_lv_nmos w=12u l=0.13u ng=3
 XS6PP cfp PH2B OUTP VDD sg13_lv_pmos w=24u l=0.13u ng=6
 XS6NN cfn PH2 OUTN VSS sg13_lv_nmos w=12u l=0.13u ng=3
