@@ -31,11 +31,11 @@ VCMR vcmref 0 0.6
 VIN vin 0 {vincm}
 * --- phase lines held at phi1 (relative to each copy's ramping supply), normal mode
 .include cells/snesense.spice
-.subckt startup_copy VDDB VDDC IREF VCMREF VIN
+* the core sits at the top level, so that its inner nets can be probed in its extraction
+.subckt startup_copy VDDB VDDC IREF VCMREF VIN xn xp outp outn cmfb vbp vbpc vbn vbref vcmi
 XBIAS VDDB 0 IREF vbp vbpc vbn vbref vcmi ibuf bufen snesense_bias
 XNET VDDC 0 VIN VIN outp outn xp xn vcmi VCMREF VDDC 0 VDDC 0 VDDC VDDC 0 0 VDDC 0 VDDC bp bn
 + cfp cfn snesense_scnet
-XCORE VDDC 0 xn xp outp outn outp outn cmfb vbp vbpc vbn VCMREF vbref VDDC 0 0 VDDC snesense_core
 XBUFP VDDC 0 outp toutp ibuf bufen snesense_buffer
 XBUFN VDDC 0 outn toutn ibuf bufen snesense_buffer
 VBEN bufen 0 0
@@ -44,13 +44,17 @@ XCADN outn 0 cap_cmim w=36.46u l=36.46u
 CTSTP toutp 0 10p
 CTSTN toutn 0 10p
 .ends startup_copy
-XA vddba_i vddca_i irefa vcmref vin startup_copy
-XB vddbb_i vddcb_i irefb vcmref vin startup_copy
+XA vddba_i vddca_i irefa vcmref vin xna xpa outpa outna cmfba vbpa vbpca vbna vbrefa vcmia startup_copy
+XCOREA vddca_i 0 xna xpa outpa outna outpa outna cmfba vbpa vbpca vbna vcmref vbrefa vddca_i 0 0
++ vddca_i snesense_core
+XB vddbb_i vddcb_i irefb vcmref vin xnb xpb outpb outnb cmfbb vbpb vbpcb vbnb vbrefb vcmib startup_copy
+XCOREB vddcb_i 0 xnb xpb outpb outnb outpb outnb cmfbb vbpb vbpcb vbnb vcmref vbrefb vddcb_i 0 0
++ vddcb_i snesense_core
 .control
 set num_threads=1
-save v(ramp) i(vsba) i(vsca) i(vsbb) i(vscb) v(xa.vbp) v(xa.vbn) v(xa.vbref) v(xa.vbpc) v(xa.vcmi)
-+ v(xb.vbp) v(xb.vbn) v(xb.vbref) v(xb.vbpc) v(xb.vcmi) v(xa.xcore.xota.tail) v(xb.xcore.xota.tail)
-+ v(xa.xcore.xota.foldn) v(xb.xcore.xota.foldn) v(xa.xcore.xota.foldp) v(xb.xcore.xota.foldp) v(xa.cmfb)
+save v(ramp) i(vsba) i(vsca) i(vsbb) i(vscb) v(vbpa) v(vbna) v(vbrefa) v(vbpca) v(vcmia)
++ v(vbpb) v(vbnb) v(vbrefb) v(vbpcb) v(vcmib) v(xcorea.xota.tail) v(xcoreb.xota.tail)
++ v(xcorea.xota.foldn) v(xcoreb.xota.foldn) v(xcorea.xota.foldp) v(xcoreb.xota.foldp) v(cmfba)
 tran 5n 31u 0 20n uic
 let t108 = -1
 meas tran t108 when v(ramp)=1.08 rise=1
@@ -61,7 +65,7 @@ end
 
 * last exit of each waveform from +-5% of its final value
 let tlast = 0
-foreach sig i(vsba) i(vsca) i(vsbb) i(vscb) v(xa.vbp) v(xa.vbn) v(xa.vbref) v(xa.vbpc) v(xa.vcmi) v(xb.vbp) v(xb.vbn) v(xb.vbref) v(xb.vbpc) v(xb.vcmi)
+foreach sig i(vsba) i(vsca) i(vsbb) i(vscb) v(vbpa) v(vbna) v(vbrefa) v(vbpca) v(vcmia) v(vbpb) v(vbnb) v(vbrefb) v(vbpcb) v(vcmib)
   let w = $sig
   let wf = w[length(w)-1]
   let dev = abs(w - wf) - 0.05*abs(wf)
@@ -85,17 +89,17 @@ let ibias_a = i(vsba)[n]*1e6
 let ibias_b = i(vsbb)[n]*1e6
 let icore_a = i(vsca)[n]*1e6
 let icore_b = i(vscb)[n]*1e6
-let vcmi_a = v(xa.vcmi)[n]
-let vcmi_b = v(xb.vcmi)[n]
-let tail_vsd_a = vdd_end - v(xa.xcore.xota.tail)[n]
-let tail_vsd_b = vdd_end - v(xb.xcore.xota.tail)[n]
-let pair_vsd_a = v(xa.xcore.xota.tail)[n] - v(xa.xcore.xota.foldn)[n]
-if v(xa.xcore.xota.tail)[n] - v(xa.xcore.xota.foldp)[n] < pair_vsd_a
-  let pair_vsd_a = v(xa.xcore.xota.tail)[n] - v(xa.xcore.xota.foldp)[n]
+let vcmi_a = v(vcmia)[n]
+let vcmi_b = v(vcmib)[n]
+let tail_vsd_a = vdd_end - v(xcorea.xota.tail)[n]
+let tail_vsd_b = vdd_end - v(xcoreb.xota.tail)[n]
+let pair_vsd_a = v(xcorea.xota.tail)[n] - v(xcorea.xota.foldn)[n]
+if v(xcorea.xota.tail)[n] - v(xcorea.xota.foldp)[n] < pair_vsd_a
+  let pair_vsd_a = v(xcorea.xota.tail)[n] - v(xcorea.xota.foldp)[n]
 end
-let pair_vsd_b = v(xb.xcore.xota.tail)[n] - v(xb.xcore.xota.foldn)[n]
-if v(xb.xcore.xota.tail)[n] - v(xb.xcore.xota.foldp)[n] < pair_vsd_b
-  let pair_vsd_b = v(xb.xcore.xota.tail)[n] - v(xb.xcore.xota.foldp)[n]
+let pair_vsd_b = v(xcoreb.xota.tail)[n] - v(xcoreb.xota.foldn)[n]
+if v(xcoreb.xota.tail)[n] - v(xcoreb.xota.foldp)[n] < pair_vsd_b
+  let pair_vsd_b = v(xcoreb.xota.tail)[n] - v(xcoreb.xota.foldp)[n]
 end
 
 * design windows
