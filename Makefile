@@ -11,7 +11,7 @@ CORNER ?= tt
 RUNDIR := build/signoff/snesense.sim.channel/spec/channel
 CROSS  := crossings/snesense_crossings.toml
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs
-CROSS_BENCHES := loop buffer startup phases
+CROSS_BENCHES := loop buffer startup phases ota regloop switches
 
 .PHONY: help setup run test pytest signoff sim gmid layout crossings clean
 

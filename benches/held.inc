@@ -14,7 +14,7 @@
 * outputs 115 mV high and X ~15 mV off, which moved the phase margins by 1 deg between 1 and
 * 10 GOhm (doc/failures.md). So rdc = rcm = 10 MOhm: under 2 mV of offset at any node; corners
 * of 3.5 kHz (X, 4.5 pF) and 10 kHz (CMFB node, ~1.5 pF), three decades below the loops'
-* crossovers. Ten times either moves either phase margin by < 0.1 deg (doc/design_review.rst).
+* crossovers. Ten times either moves either phase margin by < 0.1 deg (doc/failures.md).
 * They are noiseless (noisy=0): they stand for charge that the other phase leaves, not for a
 * resistor.
 .param rdc=1e7

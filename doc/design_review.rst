@@ -1,47 +1,119 @@
-Design review, second round: cases that held for the plan
-==========================================================
+Design review
+=============
 
-Three cases found by reading the plan and the specification (nothing simulated at the time).
-Each held for the plan as written; each entry says what the project does about it and which run
-shows it. The first round (F1 to F9) is in the project's review table (docs/review.md).
+Each case below came from a reading of the requirements with the plan (F1 to F9), with the
+revised plan (C1 to C3), or with the first cut as built (R1 to R5), and each was shown with a
+failing case. Severity is high where a binding row would have been missed, medium where a
+figure or a check would have been wrong, and low for a stretch row. The runs named here are
+the rows of ``signoff run signoff/snesense.toml`` and ``signoff run signoff/snesense_core.toml``
+unless a line names another; their figures are in the README's results.
 
-Case 1: gain and settling judged on the schematic core only
-------------------------------------------------------------
-The requirements hold gain and settling on the extracted OTA and CMFB, but the plan's top
-instantiated the OTA and the CMFB side by side, so an extraction of the drawn block (the two
-together) had no place in the channel deck: a few fF of layout coupling from an output to the
-same side's OTA input adds to Cf and can take the gain error past 1.5% while the schematic
-channel still passes.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
 
-What the project does: the OTA and its CMFB are one cell, ``snesense_core``
-(cells/snesense_core.spice), which the top instantiates; the layout will draw exactly that
-cell, and a configuration of kind analog will run the channel bench's gain and settling rows on
-its extraction at every corner. Status: not built yet (no layout); listed in signoff/pending
-under ``core_extracted``.
-
-Case 2: no transistor bench ran the GAIN step of the test mode
----------------------------------------------------------------
-The plan's benches ran normal mode and OFFSET then normal, so TM_INJ was never high on
-transistors: injection drives that stepped at the wrong time, on one side, or both the same way
-(0 mV instead of 150 mV) would pass every row, and the buffers were never shown carrying the
-larger GAIN levels.
-
-What the project does: the offset bench (benches/offset.sp) runs OFFSET, GAIN and NORMAL
-cycles on the whole channel as transistors and prints tm_gain_mv, the GAIN reading minus the
-OFFSET reading at TOUTP - TOUTN; the project's row ``tm_gain`` holds it to +150 mV within 3%
-(145.5 to 154.5 mV) at every corner. At tt: 149.6 mV (``signoff run
-signoff/snesense.toml`` on a clean clone of commit 1ce6b5a, schematic; 148.7 to 149.8 mV over
-the corners).
-
-Case 3: test_match could pass with TM_OFS dead
------------------------------------------------
-The plan's offset bench kept the inputs shorted throughout, so an OFFSET reading taken with a
-dead or miswired TM_OFS (S1n still on INN) equalled the normal-mode offset and test_match
-passed; in use, the live shunt drop during the reading would be taken as offset and subtracted
-from every later measurement.
-
-What the project does: the offset bench applies +25 mV differential through the 50 Ohm source
-impedance during the OFFSET and GAIN cycles and shorts the inputs only for the NORMAL cycles;
-test_match keeps its 0.8 mV limit. A dead TM_OFS reads +25 mV input-referred there and fails
-test_match. At tt the OFFSET reading is -1.2 uV input-referred with the 25 mV applied
-(tm_reading_mv, same run as case 2).
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The phi1 output reset stored the OTA's offset on Cf: offset factor 1.66, 3 sigma ~5.9 mV
+     - high
+     - S6 holds Cf off the outputs while S4 resets it; S5 shorts the outputs
+     - rows offset (30 samples) and offset_factor (benches/offset_factor.sp)
+   * - F2
+     - The settling budget left out S2, the capacitor corner and the buffers' gate load: 230 to
+       300 ns at ss
+     - high
+     - Load budgeted at 3.4 pF, S2 at most 1.5 kOhm; S2 and S6 widened after the switches bench
+       read 2.58 kOhm and 4.65 ns at ss_cold
+     - rows settling, switch_s1, switch_s2, switch_s6 (benches/switches.sp)
+   * - F3
+     - The offset budget had no margin for a 30-sample estimate and understated the sinks
+     - high
+     - Pair 48 um2, sinks 112 um2 a side at gm_sink/gm1 0.7, PMOS sources 60 um2
+     - rows offset and ota_offset
+   * - F4
+     - The OTA's linear range was exactly the signal range: A0 toward 45 dB at full scale
+     - high
+     - Regulated NMOS cascodes; PMOS cascodes at 0.67 uA/um and a 2 um VBPC triode device after
+       the ota bench read 62.3 dB at ss_hot
+     - rows ota_a0 (benches/ota.sp), core_a0 (extracted core alone) and function
+   * - F5
+     - The SC CMFB passes the replica error 1:1 to the output CM: 10 to 30 mV at ss_cold
+     - medium
+     - The CMFB device steers half of each sink; VBREF from a unit held at the folding node's Vds
+     - row output_cm; vocm_sys_mv printed by the loop bench
+   * - F6
+     - The bottom-plate sampling lead was set at clock nodes: S1 could open before S3
+     - high
+     - Lead taken where each switch's gate crosses its own threshold, with its real gate load
+     - row phases_lead (benches/phases.sp drives the channel's own switches)
+   * - F7
+     - Mode bits could change while phi2 was closing: a 75 mV kick in the reading
+     - medium
+     - TM_OFS, TM_INJ and BUF_EN retimed on phi1's rise
+     - rows phases_retime, phases_retime_lead and tm_gain
+   * - F8
+     - VCMI at the top of its range starved the tail at ss_cold
+     - medium
+     - VCMI = VDD - I R - Vsg of a pair replica, so the tail's Vsd is I R at any supply and VCMI
+       follows VDD (0.25 to 0.66 V). R is an rppd: the rhigh's spread left the tail 39 mV above
+       its vdss at a resistor crossing
+     - startup row's windows (tail and pair Vsd, VCMI); headroom bench at every corner and
+       crossing (``make crossings``)
+   * - F9
+     - The model left out the MIM edge term and S2 in its time constant
+     - medium
+     - Cs and Cf from identical 250 fF units; the model takes its terms from block benches
+     - row model_agreement, listed in signoff/pending until the model is built
+   * - C1
+     - Gain and settling were judged on the schematic core only; a few fF from an output to its
+       own side's input adds to Cf
+     - high
+     - The OTA and CMFB are one drawn cell whose extraction every bench simulates; the layout keeps
+       each X net away from the outputs (no coupling capacitor in the extraction)
+     - rows gain and settling; signoff/snesense_core.toml (DRC, LVS, extraction, core_a0)
+   * - C2
+     - No transistor bench ran the GAIN step of the test mode
+     - medium
+     - The offset bench runs OFFSET, GAIN and NORMAL
+     - row tm_gain
+   * - C3
+     - test_match passed with TM_OFS dead, the inputs being shorted throughout
+     - high
+     - +25 mV across the input during OFFSET and GAIN
+     - row test_match
+   * - R1
+     - The startup row could not fail: start_us at most 10.4 us, and a dead bias settled within 5%
+       of zero
+     - medium
+     - start_us printed only when every final current and line lies in its design window; the run
+       goes 25 us past the 1.08 V instant
+     - row startup; a run with the IREF node tied to VSS printed no start_us (failures document)
+   * - R2
+     - The model could not reach 0.2% from the loop bench's 100 kHz gain (0.87% against 0.16%)
+     - medium
+     - The ota bench prints A0 at zero output and the chords over +-100 and +-200 mV, and Cp and
+       the pair's Cgg from an operating point
+     - row ota_a0; the model's use of these figures comes with the model
+   * - R3
+     - An analog configuration re-running the channel would add ~50 core-minutes to CI
+     - medium
+     - The core's layout key in the models configuration; one short row in the analog one; the
+       layout fault is caught by LVS
+     - the clean-clone CI time in the README
+   * - R4
+     - The noise estimate weighs S3's reset noise by 1 + 1/64 instead of (Cs+Cf+Cp)/Cs: up to
+       1.23x low
+     - low
+     - Not fixed yet: it goes with the model, which compares its kT/C term with one probe of the
+       sampled charge
+     - the noise bench (stretch row); open
+   * - R5
+     - The regulated-cascode loops had no stability figure
+     - medium
+     - Step overshoot of each regulator, with limits calibrated against Middlebrook breaks of a
+       schematic copy (20% on the OTA's and 12% on the bias replicas' read 60 to 64 deg)
+     - rows regloop_ota and regloop_bias (benches/regloop.sp)

@@ -61,7 +61,9 @@ adds the note).
   hundreds (tens) of mV, and the operating point with it.
 - Fix: 10 MOhm, noiseless (noisy=0), in benches/held.inc: under 2 mV of offset at any node;
   the corners (3.5 kHz at X, 10 kHz at the CMFB node) are three decades below the crossovers,
-  and ten times the value moves either margin by < 0.1 deg (doc/design_review.rst).
+  and ten times the value moves either margin by < 0.1 deg at tt (rdc x10: pm_diff 89.20 ->
+  89.21, pm_cm 77.55 -> 77.53; rcm x10: pm_diff 89.20 -> 89.15, pm_cm 77.55 -> 77.65; `signoff
+  sim signoff/snesense.toml loop --corner tt --at rdc=1e8`, and `--at rcm=1e8`, first cut).
 ### The noise analysis stopped, then read 390 uV
 - Seen: first noise bench: "Too many iterations without convergence", then, once running,
   vn_phi2 = 390 uV input-referred.
@@ -120,10 +122,102 @@ adds the note).
 - Fix: CLK high from t = 0 as in the channel bench, mode changes in mid-phi2 of the cycle
   before each pair of cycles, readings in the second cycle of each mode: tm_gain 149.6 mV at tt.
 
-### Open for the corners issue (seen, not yet attempted)
-- VCMI follows VDD one for one (startup bench, vcmi_v): 0.135 V at ss_cold, 0.58 V at ff_cold,
-  0.71 V at ff_hot, outside the plan's 0.15 .. 0.40 V (F8). The tail keeps >= 0.1 V above its
-  Vsd,sat at every corner, and every row is met, so no attempt was made in this issue.
-- Noise (a stretch row, 60 uV): 72 uV at tt, 82 uV at ff_hot (noise bench, an estimate). The
-  sampled noise across Cs alone is 54 uV at tt (vn_phi1_cs_uv), as the plan foresaw at
-  Cs = 4 pF; its remedy (Cs = 6 pF) costs settling and area and was not tried.
+### Noise, a stretch row (open)
+- Seen: 72 uV at tt, 82 uV at ff_hot (noise bench, an estimate), against 60 uV. The sampled
+  noise across Cs alone is 54 uV at tt (vn_phi1_cs_uv), as the plan foresaw at Cs = 4 pF.
+- Not attempted: the remedy (about 8 pF of Cs) costs settling and area, and the estimate itself
+  reads up to 1.23x low until the model's kT/C term replaces it.
+
+## Corners, crossings and the drawn core
+
+### The startup row could not fail
+- Seen (by reading benches/startup.sp): start_us was the last exit from +-5% of the value at
+  15 us minus the 1.08 V instant, so it never exceeded 10.4 us, and a bias that never starts
+  settles within 5% of zero and passed.
+- Fix: start_us is printed only when every final value lies in its design window (bias supply
+  48 to 80 uA, the rest 190 to 330 uA, VCMI 0.15 to 0.75 V, tail Vsd 0.25 to 0.60 V, pair Vsd
+  above 0.15 V, both copies), and the run goes to 31 us, 25 us past the 1.08 V instant. A copy of
+  the bench with the IREF node of both copies tied to VSS (the diode's gate line low) read
+  0.016 uA of bias current at tt and 0.002 uA at ss_cold, in_window = 0, and printed no start_us:
+  the row reads "not measured" and fails (`signoff sim signoff/snesense.toml startup --corner
+  tt,ss_cold` in that copy).
+
+### The resistor of VCMI moved the tail's headroom with its own corner
+- Seen (headroom bench, `make crossings`, schematic): with R an rhigh, the tail sat 39 mV above
+  its vdss at ss_hot_bcs, 55 mV at ff_hot_lv and 69 mV at ff_hot, and VCMI's sink XMN5 was
+  34 mV below its vdss at ss_cold (8.6 uA instead of 10 uA).
+- Cause: the tail's Vsd is I R by design, so it follows R, and rhigh spreads by +-25% over
+  its corners (1020 to 1700 Ohm a square). VCMI following VDD is the intended behaviour, since
+  the tail's Vsd is what must stay constant; the plan's window of 0.15 to 0.40 V for VCMI was
+  the wrong figure to hold.
+- Fix: R is an rppd (+-10%), 35 kOhm. Then the tail keeps at least 84 mV above its vdss, XMN5
+  at least 70 mV and the pair at least 0.26 V at every corner and crossing, with VCMI from
+  0.25 V (ss_cold) to 0.66 V (ff_hot). Decision: VCMI follows VDD; its margins, not its range,
+  are held (startup windows, headroom bench).
+
+### The OTA's gain over the swing at ss_hot
+- Seen (ota bench, at every corner): a0_min_db 62.3 dB at ss_hot against 64, 65.7 dB even at
+  zero output.
+- Cause: the PMOS cascodes (20 um at 2 uA/um) sat in triode at ss_hot at zero output, Vsd
+  0.179 V against a vdss of 0.212 V, and at +100 mV a side their Vsd fell to 0.104 V. The VBPC
+  stack gave the branch sources 0.306 V where they need 0.227 V.
+- Attempts (ota bench, ss_hot, on copies of the cells): XMP3 2 um wide, 63.8 dB; XMQN and XMQP
+  60 um with XMP4 15 um (the replica's density kept), 63.0 dB; both together, 66.7 dB.
+- Fix: both together (cells/snesense_ota.spice, cells/snesense_bias.spice, and the cascode rows
+  of layout/core.py). Then a0_min_db 79.6, 75.5, 66.7, 81.9 and 73.4 dB at tt, ss_cold, ss_hot,
+  ff_cold and ff_hot, on the extracted core.
+
+### S2 and S6 were sized at typical
+- Seen (switches bench): S2 2.58 kOhm at ss_cold, vincm 0.6 V (budget 1.5 kOhm); S6 9.3 kOhm
+  at 0.54 V, Ron Cf 4.65 ns (budget 2 ns).
+- Cause: both were sized from hand estimates at tt; a mid-rail transmission gate at 1.08 V, ss,
+  0 C has both devices near threshold.
+- Fix: S2 16/32 um (1.29 kOhm), S6 12/24 um (1.55 ns), at ss_cold.
+
+### The ota bench's sweep did not converge at ff_hot
+- Seen: "timestep too small" at ff_hot, first when the sweep started with the outputs at a
+  rail, then when the second half of the sweep started off the crossing.
+- Fix: each half of the sweep starts at the crossing placed by two operating points and runs
+  outwards to 0.7 V/A0; the second half takes its zero from the first; 200 Newton iterations a
+  point.
+
+### The CM sense resistors of the held network loaded the OTA
+- Seen: with benches/held.inc's 10 MOhm CM sense resistors, A0 at tt read 74.8 dB, not 77.5 dB.
+- Fix: the ota bench senses the output CM through 1 GOhm and trims VSH for the gate-current drop
+  across the CMFB node's DC path.
+
+### The regulator loops' figure
+- No loop can be broken inside the drawn core, so each regulator's figure is its overshoot after
+  a step applied through a port, with limits set from Middlebrook breaks of a schematic copy
+  with capacitance added on the regulated node (OTA regulators at tt: 63.7 deg reads 16%,
+  60.9 deg 20.5%; bias replicas: 72.3 deg 4.1%, 60.9 deg 12.4%). The OTA regulators keep little
+  margin against folding-node capacitance: 25 fF more on each folding node takes them to 60.9
+  deg at tt. The extraction adds none that shows (15.6% against 16.2% on the schematic), so no
+  change was made; 100 fF from each regulator output to VSS would give 81 to 84 deg.
+
+### The offset-factor skew had no device to act on in the extraction
+- Seen: the extracted core has each input-pair finger as its own device, renumbered, so the
+  bench's alter of XM1's delvto had nothing to name.
+- Fix: the bench builds the channel from its blocks with a 2 mV source in series with the OTA's
+  inverting input; at tt the factor reads 1.224 on the extraction (1.237 with the device skew on
+  the schematic, whose pair capacitance reads 24 fF higher).
+
+### The offset bench's cost
+- Tried: KLU in place of the default solver cut a run by about a fifth with readings within
+  3 nV, but one of six mismatch samples stopped with "timestep too small". Not used.
+- Tried: five cycles, with GAIN and NORMAL read in the first cycle after their change: NORMAL
+  within 10 uV and GAIN within 0.17 mV of the seven-cycle readings, but GAIN then departs from
+  the tester's rule of discarding that cycle. Not used.
+- Kept: six cycles, NORMAL read in its first cycle, within 1.2 uV of the seventh-cycle reading
+  on six mismatch samples at tt.
+
+### Layout of the core
+- Seen: the first LVS put all 32 input-pair gates on one net, with 8 DRC errors (V1.c1) at the
+  gate stubs. Cause: INP was on the gate-strap level, so the turned row's straps landed where
+  the upper row's INN stubs end. Fix: the strap level holds only straps, INP and INN take levels
+  of their own, and the stubs sit 0.4 um off each unit's centre.
+- Seen: LVS reported ports lacking gates (VBPC, INP, INN, VBP). Cause: each label lay past the
+  end of its Metal2 line, on no net. Fix: every label sits on a via of its own line.
+- Seen: CMFB read 3.24 fF to foldn against 2.13 fF to foldp. Cause: the two fold lines of each
+  sink row were at different distances from the gate line. Fix: each half of a sink row mirrors
+  the other, with a second pair of fold risers: 2.72 and 2.71 fF.
