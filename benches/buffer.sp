@@ -125,10 +125,11 @@ end
 * loop gain, voltage then current injection
 alter @vinj[acmag] = 1
 ac dec 50 10 1g
+set p_acv = $curplot
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 50 10 1g
-let tv = -ac1.v(outl)/ac1.v(fbg)
+let tv = -{$p_acv}.v(outl)/{$p_acv}.v(fbg)
 let ti = i(vinj)/i(vload)
 let tloop = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(tloop)

@@ -74,10 +74,15 @@ VAON aon 0 dc 0 ac 0
 RAON aon aonr 10
 CAON aonr outn 1
 
+* starting guess at the held operating point: without it the first operating point failed at
+* ss_cold (the CM path closes through 1 GOhm)
+.nodeset v(outp)=0.6 v(outn)=0.6 v(cms)=0.6
+
 .control
 set num_threads=1
-* 200 Newton iterations a DC point: with the default 50 the sweep stopped at ff_hot
-option itl2=200
+* 500 Newton iterations for each starting point and 200 for each point of a sweep: with the
+* defaults (100, 50) sweeps stopped at ff_hot and ss_cold
+option itl1=500 itl2=200
 
 * SC CMFB steady state: CMFB node = output CM - (VCMREF - VBREF), less the gate-current drop
 * across the DC path, which the SC CMFB does not have
@@ -123,7 +128,7 @@ let beta = cf_ff/(cf_ff + cs_ff + cp_ff)
 set p_c = $curplot
 
 * open-loop DC transfer: VXTP moves Xp (the OTA's INN). Two ops either side of zero place the
-* crossing; each half of the sweep then starts there and runs out to 0.7 V/A0 of input, so no
+* crossing; each half of the sweep then starts there and runs out to 0.35 V/A0 of input, so no
 * sweep starts from an output at its rail (that failed to converge)
 alter vxtp dc = 2u
 op
@@ -139,7 +144,7 @@ if slope > -100
   quit 1
 end
 let x0 = -(vod_a + vod_b)/2/slope
-let span = -0.7/slope
+let span = -0.35/slope
 let xstep = span/600
 let xa = x0 - span/50
 let xb = x0 + span

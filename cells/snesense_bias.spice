@@ -47,16 +47,16 @@ XMN4 VBPC IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 XRCM VDD vcmi_s VSS rppd w=1u l=134u
 XMP5 VCMI VCMI vcmi_s vcmi_s sg13_lv_pmos w=16u l=0.3u ng=2
 XMN5 VCMI IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=1
-* --- IBUF: 5 uA into the buffers' reference diode (W/L = 1/4 um) while BUF_EN; pulled to VSS
+* --- IBUF: 5 uA into the buffers' reference diode (W/L = 2/8 um) while BUF_EN; pulled to VSS
 * otherwise, so the buffers draw nothing
 XINV BUF_ENB BUF_EN VDD VSS sg13g2_inv_1
 * W = 4.5 um, not half of XMP0's 10 um: XMN1's drain sits at VBP, which runs the VBP branch 2.5%
-* (ss_cold) to 15% (ff_cold) above IREF; IBUF 5.05 uA tt, 4.68 ss_cold, 5.42 ff_cold (buffer)
+* (ss_cold) to 15% (ff_cold) above IREF; IBUF 5.06 uA tt, 4.68 ss_cold, 5.42 ff_cold (buffer)
 XMP6 ibuf_s VBP VDD VDD sg13_lv_pmos w=4.5u l=1.5u ng=1
 XMP7 IBUF BUF_ENB ibuf_s VDD sg13_lv_pmos w=1u l=0.13u ng=1
-* W/L 1/4: Vgs 0.52 (ff_cold) to 0.59 V (ss_cold), near the buffers' copy drains and XMP6's Vsd
-* down by 0.15 V against 2u/2u
-XMN6 IBUF IBUF VSS VSS sg13_lv_nmos w=1u l=4u ng=1
+* W/L 1/4: Vgs 0.51 (ff_cold) to 0.56 V (ss_cold), near the drains of the buffers' copies;
+* 16 um2 for matching
+XMN6 IBUF IBUF VSS VSS sg13_lv_nmos w=2u l=8u ng=1
 XMN7 IBUF BUF_ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * --- decoupling of the bias lines against switching kicks (cap_cmim, ~0.5 pF each)
 XCVBP VDD VBP cap_cmim w=18u l=18u
