@@ -178,8 +178,11 @@ adds the note).
 - Seen: "timestep too small" at ff_hot, first when the sweep started with the outputs at a
   rail, then when the second half of the sweep started off the crossing.
 - Fix: each half of the sweep starts at the crossing placed by two operating points and runs
-  outwards to 0.7 V/A0; the second half takes its zero from the first; 200 Newton iterations a
-  point.
+  outwards to 0.35 V/A0 (0.7 and 0.5 V/A0 drove the outputs toward a rail at ff_hot_wcs and
+  ff_hot, where a point failed to converge); the second half takes its zero from the first; 200
+  Newton iterations a point and 500 for a starting point; a .nodeset of the outputs at 0.6 V,
+  without which the first operating point failed at ss_cold. Then all five corners and six
+  crossings ran without an error.
 
 ### The CM sense resistors of the held network loaded the OTA
 - Seen: with benches/held.inc's 10 MOhm CM sense resistors, A0 at tt read 74.8 dB, not 77.5 dB.
