@@ -48,7 +48,7 @@ gmid: setup      ## gm/ID tables of sg13_lv_nmos/pmos at the five corners (build
 layout: setup    ## build/gds/snesense_core.gds from layout/core.py, and doc/layout_core.png
 	$(PY) layout/core.py --png
 
-crossings: layout ## the short benches and the channel at the crossings CI leaves out (build/crossings; not in CI)
+crossings: layout ## the short benches and the channel at the crossings CI leaves out; writes doc/crossings.md (not in CI)
 	@mkdir -p build/crossings
 	@set -e; for b in $(CROSS_BENCHES); do \
 	  signoff sim $(CROSS) $$b --corner $(CROSSINGS) -j 4 --out build/crossings/$$b | tee build/crossings/$$b.log; done
@@ -56,6 +56,7 @@ crossings: layout ## the short benches and the channel at the crossings CI leave
 	  --out build/crossings/headroom | tee build/crossings/headroom.log
 	signoff sim $(CROSS) channel --corner $(CROSSINGS) --at vincm=0.6 -j 6 --out build/crossings/channel \
 	  | tee build/crossings/channel.log
+	$(PY) crossings/table.py
 
 clean:           ## remove build/
 	rm -rf build
