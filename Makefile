@@ -13,7 +13,7 @@ CROSS  := crossings/snesense_crossings.toml
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs
 CROSS_BENCHES := loop buffer startup phases ota regloop switches
 
-.PHONY: help setup run test pytest signoff sim gmid layout crossings clean
+.PHONY: help setup run test pytest rules signoff sim gmid layout crossings clean
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 17
@@ -30,10 +30,13 @@ run: setup       ## the main job: the channel at tt on its default staircase; fi
 	$(PY) measure/channel.py $(RUNDIR)/tt_vincm_0.6/channel.dat --png build/channel_tt.png
 	@echo "wrote build/channel_tt.png"
 
-test: pytest signoff  ## all tests: the measurement scripts' tests, then signoff run on each configuration
+test: pytest rules signoff  ## all tests: the Python tests, the layout-rule script on the core, then signoff run on each configuration
 
-pytest: setup    ## the Python tests (measurement scripts)
+pytest: setup    ## the Python tests (measurement and layout-rule scripts)
 	$(PY) -m pytest -q tests
+
+rules: layout    ## LU.b and wide-metal spacing of the drawn core (layout/rules.py)
+	$(PY) layout/rules.py build/gds/snesense_core.gds --cell snesense_core
 
 signoff: layout  ## signoff run on every configuration in signoff/ (its last line is the verdict)
 	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \

@@ -46,11 +46,12 @@ XM6 OUT stg1 VDD VDD sg13_lv_pmos w=200u l=0.25u ng=20
 XM7 OUT nbias VSS VSS sg13_lv_nmos w=40u l=2u ng=20
 
 * miller compensation
-* Cc 56 x 56 um (4.7 pF): ugf 11.6 MHz tt, 7.9 ss_hot, 15.2 ff_cold; pm 64.4 deg at ff_hot,
-* settling 107 ns at ss_hot, IN 0.45 V (buffer)
+* Cc 56 x 56 um (4.7 pF): ugf 11.6 MHz tt, 7.9 ss_hot, 15.2 ff_cold; pm 63.2 deg at ff_hot,
+* settling 105 ns at ss_hot, IN 0.45 V (buffer)
 XCC ccz OUT cap_cmim w=56u l=56u
-* Rz 565 Ohm tt (rppd 1 x 2.2 um): rz_gm2 1.05 (ff_hot) to 1.42 (ss_cold) over 0.45..0.75 V (buffer)
-XRZ stg1 ccz VSS rppd w=1u l=2.2u
+* Rz 488 Ohm tt (rppd 1 x 1.9 um): rz_gm2 0.91 (ff_hot) to 1.22 (ss_cold) over 0.45..0.75 V, and
+* 0.78 to 1.46 at the crossings, where 2.2 um reached 1.69 at ff_cold_wcs (buffer)
+XRZ stg1 ccz VSS rppd w=1u l=1.9u
 .ends snesense_buffer_amp
 
 .subckt snesense_buffer VDD VSS IN OUT IBUF EN
