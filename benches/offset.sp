@@ -27,10 +27,13 @@ BINP inp_s 0 V = {vincm} + 0.5*v(vdif)
 BINN inn_s 0 V = {vincm} - 0.5*v(vdif)
 RINP inp_s inp 50
 RINN inn_s inn 50
-* mode bits, 1 ns edges in mid-phi2
-VTMO tm_ofs 0 PWL(0 0 {400n} 0 {401n} {vdd} {4*tper+400n} {vdd} {4*tper+401n} 0)
-VTMI tm_inj 0 PWL(0 0 {2*tper+400n} 0 {2*tper+401n} {vdd} {4*tper+400n} {vdd} {4*tper+401n} 0)
-VBEN buf_en 0 PWL(0 0 {400n} 0 {401n} {vdd} {4*tper+400n} {vdd} {4*tper+401n} 0)
+* mode bits, 1 ns edges in mid-phi2, each through a kit buffer as from the sequencer's logic
+VTMO tm_ofs_s 0 PWL(0 0 {400n} 0 {401n} {vdd} {4*tper+400n} {vdd} {4*tper+401n} 0)
+VTMI tm_inj_s 0 PWL(0 0 {2*tper+400n} 0 {2*tper+401n} {vdd} {4*tper+400n} {vdd} {4*tper+401n} 0)
+VBEN buf_en_s 0 PWL(0 0 {400n} 0 {401n} {vdd} {4*tper+400n} {vdd} {4*tper+401n} 0)
+XTMO tm_ofs tm_ofs_s vdd 0 sg13g2_buf_1
+XTMI tm_inj tm_inj_s vdd 0 sg13g2_buf_1
+XBEN buf_en buf_en_s vdd 0 sg13g2_buf_1
 * ADC sampling caps and tester loads
 XCADP outp 0 cap_cmim w=36.46u l=36.46u
 XCADN outn 0 cap_cmim w=36.46u l=36.46u

@@ -2,8 +2,9 @@
 
 Each design failure met while building snesense, with its cause and fix, and each recorded
 attempt at a limit still missed. Figures name the run that made them (`signoff sim
-signoff/snesense.toml BENCH --corner CORNER`, schematic, this repository at the commit that
-adds the note).
+signoff/snesense.toml BENCH --corner CORNER`, this repository at the commit that adds the
+note). In the first cut every cell was a schematic; from the section on corners and the drawn
+core on, the core is its extraction unless a line says schematic.
 
 ## First cut (the whole channel at typical)
 
@@ -92,11 +93,10 @@ adds the note).
   left-half-plane zero sits on the second pole: 65.6 deg at ff_hot, 72.6 at tt. A change to the
   plan's "Rz near 1/gm2".
 
-### Test buffer: over its current budget at ff_hot (open)
+### Test buffer: over its current budget at ff_hot (first cut)
 - Seen (benches/buffer.sp with the bias block's IBUF, signoff sim): 193 uA at tt, 216 uA at
-  ff_hot, against the plan's 200 uA (a budget at typical; no locked row): the bias block's
-  IBUF branch runs ~10% above 5 uA (its PMOS mirrors see a larger Vsd than their reference).
-- Next: trim the IBUF branch or the buffer's 1:2 mirror in the corners issue.
+  ff_hot, against 200 uA: the bias block's IBUF branch ran ~10% above 5 uA.
+- Closed in the next section.
 
 ### Test buffer: other first-cut faults
 - A 0.1 mV settling tail of 105 ns at tt: the sink's and tail's drains kicked the shared,
@@ -129,6 +129,27 @@ adds the note).
   reads up to 1.23x low until the model's kT/C term replaces it.
 
 ## Corners, crossings and the drawn core
+
+### Test buffer: Rz near 1/gm2 again
+- Seen (buffer bench): the first cut's sizing with Rz ~1.2/gm2 gave 50.5 deg at ff_cold and
+  51.2 deg at ff_hot, and 136 ns of settling at ss_hot. Without the zero on p2, the unity-gain
+  frequency sat at about 0.7 of p2 at the fast corners, and the 75 MHz mirror pole cost several
+  degrees more.
+- Tried, none kept: Cc 60 um square (7.5 MHz at ss_hot); tail 6 and sink 22 units (56 deg at
+  ff_cold); pair 50/3 um (no margin gained, 118 to 127 ns); pair 76/2 um (61 deg, 121 ns);
+  Cc 53 um square (61.5 deg, 117 ns from ringing on the falling step); a 5 uA local diode
+  (112 ns at ss_hot).
+- Fix: Cc 56 um square (4.7 pF), mirror load 64/0.7 um (pole near 100 MHz), M6 200/0.25 um
+  (0.35 pF of gate), Rz rppd 1 x 1.9 um (488 Ohm at tt). Then rz_gm2 0.91 to 1.22 and the phase
+  margin at least 63.2 deg over IN 0.45 to 0.75 V at every corner. At 2.2 um, rz_gm2 reached
+  1.69 at ff_cold_wcs and 1.57 at ss_cold_hv (crossings).
+- Seen: with a 56/0.5 um mirror, offset sigma 0.87 mV against 0.68 mV for the first cut on the
+  same 30 draws. Fix: 64/0.7 um, 0.76 mV on those draws (a row now holds it: buffer_offset).
+- Seen: 220 uA at ff_cold. Cause: each mirror in the chain runs high as VDD rises (XMN1's VBP
+  branch 2.5 to 15%, XMP6 1 to 4%, the buffer's 2/2 um copy of IBUF 2 to 12%). Fix: XMP6 4.5 um,
+  XMN6 and the buffer's copy 2/8 um, the local PMOS mirror in 8/2 um units: at most 190.6 uA.
+- Seen: in a copy with a second op, the bench printed no margin: it named its injection plot
+  ac1. Fix: the plot name is kept in a variable, as benches/loop.sp does.
 
 ### The startup row could not fail
 - Seen (by reading benches/startup.sp): start_us was the last exit from +-5% of the value at
@@ -213,6 +234,17 @@ adds the note).
   the tester's rule of discarding that cycle. Not used.
 - Kept: six cycles, NORMAL read in its first cycle, within 1.2 uV of the seventh-cycle reading
   on six mismatch samples at tt.
+
+### The offset bench stopped on some mismatch samples at a mode-bit edge
+- Seen (`.ci/run` on a clean clone of b119749): 3 of 30 samples at tt stopped with "timestep
+  too small" 0.7 ns into a 1 ns edge of the bench's mode-bit sources (at 400 ns and 2.4 us),
+  the trouble reported on the reference nodes. With 100 Ohm in series with each source, the same
+  happened on another sample (13 of 26).
+- Cause: not found; the mode bits were ideal sources with sharp corners straight on the flops' D
+  pins, which the phases bench (100 Ohm) and the clock never showed.
+- Fix: each mode bit reaches the channel through a kit buffer cell, as the sequencer's logic
+  will drive it: 26 of 26 samples ran (`signoff sim signoff/snesense.toml offset --corner tt
+  --samples 26`).
 
 ### Layout of the core
 - Seen: the first LVS put all 32 input-pair gates on one net, with 8 DRC errors (V1.c1) at the
