@@ -53,7 +53,7 @@ def worst(name, rows, bound):
         text = f"{min(figures):.4g} to {max(figures):.4g}" if len(figures) > 1 else f"{figures[0]:.4g}"
     else:
         text = f"{(min(figures) if low is not None else max(figures)):.4g}"
-    return f"{name} {text} {unit}"
+    return f"{name} {text} {unit}".rstrip()
 
 
 def met(value, bound):
