@@ -2,6 +2,7 @@
 
 import csv
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -72,10 +73,13 @@ def headroom():
 
 
 def main():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True, check=True).stdout.strip()
     lines = ["# Crossings", "",
              "The short benches and the channel at the crossings of the specification's ranges that",
              "the five sign-off corners leave out, with the core extracted. Written by crossings/table.py",
-             "from the runs of `make crossings` (crossings/snesense_crossings.toml); not run in CI.", "",
+             f"from the runs of `make crossings` (crossings/snesense_crossings.toml) at commit {commit};",
+             "not run in CI.", "",
              "| crossing | conditions |", "|---|---|"]
     lines += [f"| {c} | {d} |" for c, d in CROSSINGS.items()]
     lines += ["", "Each figure is the worst over the input CMs that its row runs (0.6 and 1.0 V; the channel",

@@ -2,7 +2,8 @@
 
 The short benches and the channel at the crossings of the specification's ranges that
 the five sign-off corners leave out, with the core extracted. Written by crossings/table.py
-from the runs of `make crossings` (crossings/snesense_crossings.toml); not run in CI.
+from the runs of `make crossings` (crossings/snesense_crossings.toml) at commit cb3dc79;
+not run in CI.
 
 | crossing | conditions |
 |---|---|
@@ -21,31 +22,31 @@ at 0.6 V alone), and a window's range.
 | ss_cold_hv | loop | pm_diff 90.31 deg; pm_cm 76.86 deg | met |
 | ss_cold_hv | buffer | pm_buffer 70.83 deg; rz_gm2 1.308 to 1.357; buffer_idd 169.7 uA | met |
 | ss_cold_hv | startup | startup 3.24 us | met |
-| ss_cold_hv | phases | phases_lead 2.823 ns; phases_dead 3.12 ns; phases_dead_max 3.28 ns; phases_retime 3.073 ns; phases_retime_lead 243.2 ns | met |
+| ss_cold_hv | phases | phases_lead 2.824 ns; phases_dead 3.118 ns; phases_dead_max 3.281 ns; phases_retime 3.072 ns; phases_retime_lead 243.2 ns | met |
 | ss_cold_hv | ota | ota_a0 81.54 dB | met |
 | ss_cold_hv | regloop | regloop_ota 17.06 %; regloop_bias 2.674 % | met |
 | ss_cold_hv | switches | switch_s1 3.925 ns; switch_s2 245.3 Ohm; switch_s6 0.2184 ns | met |
-| ss_cold_hv | channel | function 0.05246 % of FS; gain 7.992 V/V; settling 105.9 ns; output_cm 0.5946 V; supply_current 379.5 uA | met |
+| ss_cold_hv | channel | function 0.05245 % of FS; gain 7.992 V/V; settling 105.9 ns; output_cm 0.5946 V; supply_current 379.5 uA | met |
 | ff_hot_lv | loop | pm_diff 87.69 deg; pm_cm 81.26 deg | met |
 | ff_hot_lv | buffer | pm_buffer 62.55 deg; rz_gm2 0.8486 to 0.8732; buffer_idd 172.8 uA | met |
 | ff_hot_lv | startup | startup 2.045 us | met |
-| ff_hot_lv | phases | phases_lead 3.395 ns; phases_dead 3.743 ns; phases_dead_max 3.917 ns; phases_retime 3.786 ns; phases_retime_lead 241.8 ns | met |
+| ff_hot_lv | phases | phases_lead 3.394 ns; phases_dead 3.744 ns; phases_dead_max 3.917 ns; phases_retime 3.786 ns; phases_retime_lead 241.8 ns | met |
 | ff_hot_lv | ota | ota_a0 65.22 dB | met |
-| ff_hot_lv | regloop | regloop_ota 8.393 %; regloop_bias 8.067 % | met |
+| ff_hot_lv | regloop | regloop_ota 8.392 %; regloop_bias 8.067 % | met |
 | ff_hot_lv | switches | switch_s1 2.928 ns; switch_s2 183 Ohm; switch_s6 0.1248 ns | met |
 | ff_hot_lv | channel | function 0.2918 % of FS; gain 7.958 V/V; settling 111.6 ns; output_cm 0.5941 V; supply_current 380.7 uA | met |
 | ss_cold_bcs | loop | pm_diff 87.84 deg; pm_cm 63.06 deg | met |
 | ss_cold_bcs | buffer | pm_buffer 63 deg; rz_gm2 0.9725 to 1; buffer_idd 152.6 uA | met |
 | ss_cold_bcs | startup | startup 2.25 us | met |
-| ss_cold_bcs | phases | phases_lead 4.17 ns; phases_dead 4.593 ns; phases_dead_max 4.851 ns; phases_retime 4.488 ns; phases_retime_lead 239.9 ns | met |
+| ss_cold_bcs | phases | phases_lead 4.169 ns; phases_dead 4.593 ns; phases_dead_max 4.851 ns; phases_retime 4.489 ns; phases_retime_lead 239.9 ns | met |
 | ss_cold_bcs | ota | ota_a0 75.73 dB | met |
 | ss_cold_bcs | regloop | regloop_ota 16.86 %; regloop_bias 2.623 % | met |
 | ss_cold_bcs | switches | switch_s1 20.63 ns; switch_s2 1290 Ohm; switch_s6 1.55 ns | met |
-| ss_cold_bcs | channel | function 0.07275 % of FS; gain 7.992 V/V; settling 133.6 ns; output_cm 0.5947 V; supply_current 352.1 uA | met |
+| ss_cold_bcs | channel | function 0.07276 % of FS; gain 7.992 V/V; settling 133.6 ns; output_cm 0.5947 V; supply_current 352.1 uA | met |
 | ss_hot_bcs | loop | pm_diff 89.02 deg; pm_cm 73.69 deg | met |
 | ss_hot_bcs | buffer | pm_buffer 62.89 deg; rz_gm2 0.7841 to 0.8074; buffer_idd 154.9 uA | met |
-| ss_hot_bcs | startup | startup 2.224 us | met |
-| ss_hot_bcs | phases | phases_lead 4.688 ns; phases_dead 5.17 ns; phases_dead_max 5.43 ns; phases_retime 5.092 ns; phases_retime_lead 238.8 ns | met |
+| ss_hot_bcs | startup | startup 2.225 us | met |
+| ss_hot_bcs | phases | phases_lead 4.688 ns; phases_dead 5.17 ns; phases_dead_max 5.43 ns; phases_retime 5.093 ns; phases_retime_lead 238.8 ns | met |
 | ss_hot_bcs | ota | ota_a0 66.91 dB | met |
 | ss_hot_bcs | regloop | regloop_ota 13.01 %; regloop_bias 4.45 % | met |
 | ss_hot_bcs | switches | switch_s1 9.409 ns; switch_s2 588 Ohm; switch_s6 0.4683 ns | met |
@@ -53,7 +54,7 @@ at 0.6 V alone), and a window's range.
 | ff_cold_wcs | loop | pm_diff 89.13 deg; pm_cm 82.52 deg | met |
 | ff_cold_wcs | buffer | pm_buffer 70.62 deg; rz_gm2 1.406 to 1.458; buffer_idd 190.6 uA | met |
 | ff_cold_wcs | startup | startup 3.212 us | met |
-| ff_cold_wcs | phases | phases_lead 2.17 ns; phases_dead 2.4 ns; phases_dead_max 2.516 ns; phases_retime 2.446 ns; phases_retime_lead 244.7 ns | met |
+| ff_cold_wcs | phases | phases_lead 2.17 ns; phases_dead 2.398 ns; phases_dead_max 2.514 ns; phases_retime 2.446 ns; phases_retime_lead 244.7 ns | met |
 | ff_cold_wcs | ota | ota_a0 81.8 dB | met |
 | ff_cold_wcs | regloop | regloop_ota 15.87 %; regloop_bias 5.052 % | met |
 | ff_cold_wcs | switches | switch_s1 1.68 ns; switch_s2 105 Ohm; switch_s6 0.07791 ns | met |
@@ -63,7 +64,7 @@ at 0.6 V alone), and a window's range.
 | ff_hot_wcs | startup | startup 3.249 us | met |
 | ff_hot_wcs | phases | phases_lead 2.61 ns; phases_dead 2.888 ns; phases_dead_max 3.009 ns; phases_retime 2.93 ns; phases_retime_lead 243.8 ns | met |
 | ff_hot_wcs | ota | ota_a0 73.3 dB | met |
-| ff_hot_wcs | regloop | regloop_ota 8.35 %; regloop_bias 8.344 % | met |
+| ff_hot_wcs | regloop | regloop_ota 8.355 %; regloop_bias 8.344 % | met |
 | ff_hot_wcs | switches | switch_s1 1.489 ns; switch_s2 93.05 Ohm; switch_s6 0.06695 ns | met |
 | ff_hot_wcs | channel | function 0.1197 % of FS; gain 7.982 V/V; settling 120.9 ns; output_cm 0.5939 V; supply_current 402.7 uA | met |
 
