@@ -1,7 +1,8 @@
 * snesense_phases: non-overlapping two-phase clock generator and switch drivers, kit standard cells only.
 * Ports: VDD VSS CLK TM_OFS_IN TM_INJ_IN BUF_EN_IN PH1 PH1B PH1E PH1EB PH2 PH2B S1NN S1NNB S1NT S1NTB INJ INJB BUF_EN
 * Sized for S3 off >= 1 ns before S1 (F6) and dead time >= 2 ns at ff: benches/phases.sp (signoff sim, 5 corners,
-* vincm 0.6 and 1.0) reads lead 2.17 ns and dead time 2.50 ns at ff_cold (the fastest), 5.65 ns at most at ss_hot.
+* vincm 0.6 and 1.0, the channel's own switches as loads) reads lead 2.17 ns and dead time 2.40 ns at ff_cold (the
+* fastest), 5.43 ns at most at ss_hot.
 *
 * Delay table the chains were counted from (ngspice, each cell into one inv_1 or its load, 50% points, ns):
 *   cell              tt 1.20V 27C   ss 1.08V 0C   ss 1.08V 100C   ff 1.32V 0C   ff 1.32V 100C
@@ -16,9 +17,9 @@
 * has run through a 9-stage dlygate4sd3 chain. PH1, PH1B and S1NN/S1NT rise 0.2 to 0.4 ns after PH1E
 * (two gates more) and fall an 8-stage chain after it. The mode bits are retimed by flops on phi1's rise,
 * delayed by the same 9-stage chain.
-* Figures at tt (benches/phases.sp): lead 3.0 ns (3.1 ns at 50%), dead time 3.48 to 3.63 ns, retimed bits
-* 3.4 ns after phi1 rises and 242 ns before PH1E falls, slowest PH1/PH2 edge 0.24 ns, 6.1 uA from VDD
-* (3.4 uA of it charges the 1.43 pF of switch gates; ff_hot 8.2 uA).
+* Figures at tt (benches/phases.sp, real switch loads): lead 3.0 ns (3.1 ns at 50%), dead time 3.33 to 3.49 ns,
+* retimed bits 3.3 ns after phi1 rises and 243 ns before PH1E falls. With capacitor stand-ins for the gates (first
+* cut) the block drew 6.1 uA from VDD at tt, 8.2 uA at ff_hot.
 
 .subckt snesense_phases VDD VSS CLK TM_OFS_IN TM_INJ_IN BUF_EN_IN PH1 PH1B PH1E PH1EB PH2 PH2B
 + S1NN S1NNB S1NT S1NTB INJ INJB BUF_EN
@@ -78,7 +79,7 @@ Xs1ntp s1nt_b s1nt_t VDD VSS sg13g2_inv_1
 Xs1nt S1NT s1nt_b VDD VSS sg13g2_inv_2
 
 * ---- dead time phi1 -> phi2: PH1 (the last phi1 output to fall) through 9 x dlygate4sd3; with the
-* gates and edges after it 2.50 ns ff_cold (>= 2 ns; 7 stages read 2.37 ns at ff_hot), 3.48 ns tt, 5.65 ns ss_hot (<= 10 ns)
+* gates and edges after it 2.40 ns ff_cold (>= 2 ns; 7 stages read 2.37 ns at ff_hot), 3.33 ns tt, 5.43 ns ss_hot (<= 10 ns)
 Xd11 ph1d1 PH1 VDD VSS sg13g2_dlygate4sd3_1
 Xd12 ph1d2 ph1d1 VDD VSS sg13g2_dlygate4sd3_1
 Xd13 ph1d3 ph1d2 VDD VSS sg13g2_dlygate4sd3_1
