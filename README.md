@@ -44,7 +44,9 @@ built yet (signoff/pending lists them).
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit cb3dc79 (2026-12-25, 8 cores):
+The figures come from `.ci/run` on a clean clone of commit cb3dc79 (2026-12-25, 8 cores; a
+later clean-clone run of dcf9e63, which changed only comments and documents, printed the same
+figures):
 `signoff run signoff/snesense.toml -v` and `signoff run signoff/snesense_core.toml -v`. In
 every bench the core is its extraction (capacitance only) and the other cells are
 schematics with estimated wire loads. "worst" is the worst of the five corners (tt; ss
@@ -111,8 +113,9 @@ CMs; extracted from the run above, schematic from `signoff sim signoff/snesense.
 Other figures of the same run: differential loop crossover 11.4 MHz at tt, 8.6 MHz at ss_hot;
 systematic output CM error of the SC CMFB -4.9 mV at tt (loop bench, vocm_sys_mv); input
 capacitance at X beside Cs and Cf 412 fF at tt, of which the pair's Cgg is 328 fF (ota bench);
-VCMI 0.25 V (ss_cold) to 0.66 V (ff_hot) with the tail at least 120 mV above its vdss (startup and
-headroom benches). The crossings of the ranges that the five corners leave out are in
+VCMI 0.25 V (ss_cold) to 0.66 V (ff_hot) (startup bench), with the tail at least 120 mV above its
+vdss at the five corners (headroom bench, schematic operating points, in `make crossings` at
+cb3dc79). The crossings of the ranges that the five corners leave out are in
 doc/crossings.md (`make crossings`, outside CI): every row is met there.
 
 Run time of each bench, one ngspice thread, median wall time of a run within the CI run (eight
