@@ -1,7 +1,5 @@
 snesense headroom: Vsd margins of the OTA's tail and input pair and of the VCMI sink, in phi1
-* The held sampling phase: S3 holds the OTA inputs at VCMI. Each margin is the device's |Vds| minus
-* its saturation voltage (PSP's vdss) at the operating point, so the bench needs the schematic
-* (signoff sim ... --schematic: device names).
+* phi1 held; each margin is |Vds| minus the model's vdss, so the bench needs --schematic
 .param vincm=0.8
 .param phase=1
 .include benches/held.inc

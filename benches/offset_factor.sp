@@ -1,11 +1,6 @@
 snesense offset_factor: the channel's input-referred offset per unit of offset at the OTA's input
-* The channel is built here from its blocks, as in the top, with one bench source in series with
-* the OTA's inverting input (Xp to the core's INN): a DC voltage there is an input offset of the
-* OTA, and it leaves the pair's gate capacitance on the OTA's side as a real offset would. It is
-* set to +2 mV, then -2 mV, and the normal-mode output is read each time with the inputs shorted,
-* so the difference removes the channel's own offset. With Cf reset apart from the OTA's output
-* current (S4 with S6 open) the factor is (Cs + Cf + Cp)/Cs. Six cycles from power-up, read at the
-* end of phi2 of cycle 5.
+* a bench source in series with the ota's inverting input stands for an input offset: +2 mV,
+* then -2 mV, inputs shorted; the difference removes the channel's own offset
 .param vincm=0.8
 .param tper=500n
 .param skew=2m

@@ -4,7 +4,7 @@ snesense ota: open-loop gain of the OTA with its CMFB over the output swing, and
 .param rcm=1e7
 .param rsense=1e9
 
-* --- supply, references, input common mode
+* supply, references, input common mode
 VDD vdd 0 {vdd}
 VREFSUP vrefsup 0 {vdd}
 IREF vrefsup iref 10u
@@ -15,7 +15,7 @@ VIN vin_s 0 {vincm}
 RINP vin_s inp 50
 RINN vin_s inn 50
 
-* --- the amplification phase held as transistors, normal mode: phase lines at phi2 levels
+* the amplification phase held as transistors, normal mode: phase lines at phi2 levels
 * (high on vdd, low on VLOW); the differential loop through Cf is open at DC
 VLOW low 0 0
 
@@ -40,7 +40,7 @@ XCADN outn 0 cap_cmim w=36.46u l=36.46u
 CTSTP toutp 0 10p
 CTSTN toutn 0 10p
 
-* --- DC of the nodes phi1 sets: X to VCMI (VXTP is the swept differential input), bottom plates
+* DC of the nodes phi1 sets: X to VCMI (VXTP is the swept differential input), bottom plates
 * to vincm, the CMFB node to the output CM shifted by VSH (the charge phi1 leaves on Cc)
 VXTP xdcp vcmi dc 0
 VXTN xdcn vcmi dc 0
@@ -54,7 +54,7 @@ RSCN outn cms {rsense}
 VSH cms cmdc dc 0.2
 RDCM cmdc cmfb {rcm}
 
-* --- ac probes for the capacitances at X: 10 Ohm and 1 F to each node, open at DC
+* ac probes for the capacitances at X: 10 Ohm and 1 F to each node, open at DC
 VAXP axp 0 dc 0 ac 0
 RAXP axp axpr 10
 CAXP axpr xp 1

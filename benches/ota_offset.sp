@@ -1,13 +1,6 @@
 snesense ota_offset: the OTA's own input offset, from its DC transfer in the held amplification phase
-* Measures: vos_ota_mv, the differential DC voltage at the OTA's inputs that brings its
-* differential output to zero, with the sign of an offset at INP - INN of the OTA (F3: the OTA's
-* own offset sigma, printed beside the channel's offset row over the same mismatch run).
-* The held network is benches/held.inc (phase 2: the differential loop through Cf is open at
-* DC, the CM loop closed through its DC path). A DC sweep of VXTP (the bench source in series
-* with Xp's 10 MOhm DC path; Xp is the OTA's INN) from -8 to +8 mV in 10 uV steps; the
-* output crosses zero where VXTP cancels the offset. The OTA's open-loop gain (~77 dB) puts the
-* whole transition within about 0.1 mV.
-* Run time: a few seconds.
+* phi2 held: VXTP, in series with xp's 10 MOhm dc path, is swept until the ota's differential
+* output crosses zero
 .param vincm=0.8
 .param phase=2
 .include benches/held.inc

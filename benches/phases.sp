@@ -1,15 +1,9 @@
 snesense phases: turn-off lead at the switch gates, dead times, mode retiming and edges
-* The phase generator drives the channel's own switches, so every phase line carries its real gate
-* load. Five cycles from power-up; the mode inputs each toggle once inside a phi2 (TM_OFS_IN at
-* 900 ns, TM_INJ_IN at 1400 ns, BUF_EN_IN at 1900 ns) so that their retiming on phi1's rise is seen.
-* Each switch is taken as off where its gate crosses its own threshold: S3 (NMOS at VCMI, read from
-* the bias block at that instant) at VCMI + vthn; S1p and S1n (transmission gates at vincm) when
-* their NMOS gate is below vincm + vthn (that half never conducts when this reaches VDD) and their
-* PMOS gate above vincm - vthp. Dead times are taken at VDD/2 between the last output of one phase
-* and the first of the other, in the two normal-mode and two test-mode transitions. meas keeps
-* 7 digits, so instants near 2 us are good to 1 ps.
+* the phase generator drives the channel's own switches, so each line carries its real gate load
+* a switch is off where its gate crosses its own threshold: S3 at VCMI + vthn, S1's nmos half at
+* vincm + vthn and its pmos half at vincm - vthp
 
-* ---- conditions: vdd is the corner's; vincm is the input common mode, overridden by the corner
+* conditions: vdd is the corner's; vincm is the input common mode, overridden by the corner
 .param vincm=0.8
 * switch thresholds: VCMI at S3's source, and |Vth| of the switch devices with body effect
 .param vthn=0.45 vthp=0.45
@@ -19,14 +13,14 @@ snesense phases: turn-off lead at the switch gates, dead times, mode retiming an
 .csparam vth_s1n_v={vth_s1n}
 .csparam vth_s1p_v={vth_s1p}
 
-* ---- supply
+* supply
 Vdd vdd 0 pwl(0 0 10n {vdd})
 
-* ---- clock: 2 MHz, 50% duty, 1 ns edges, through 100 Ohm
+* clock: 2 MHz, 50% duty, 1 ns edges, through 100 Ohm
 Vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 249n 500n)
 Rclk clk_src clk 100
 
-* ---- mode inputs: logic levels from a sequencer-like source, 1 ns edges, 100 Ohm, each toggling once in a phi2
+* mode inputs: logic levels from a sequencer-like source, 1 ns edges, 100 Ohm, each toggling once in a phi2
 Vofs ofs_src 0 pwl(0 0 900n 0 901n {vdd})
 Rofs ofs_src tm_ofs_in 100
 Vinj inj_src 0 pwl(0 0 1400n 0 1401n {vdd})
@@ -34,7 +28,7 @@ Rinj inj_src tm_inj_in 100
 Vbuf buf_src 0 pwl(0 0 1900n 0 1901n {vdd})
 Rbuf buf_src buf_en_in 100
 
-* ---- the channel: the phase generator drives the real switch gates of the switched-capacitor network,
+* the channel: the phase generator drives the real switch gates of the switched-capacitor network,
 * the CMFB and the buffers; ADC and tester loads as in the channel bench
 Vrefsup vrefsup 0 {vdd}
 Iref vrefsup iref 10u
@@ -51,7 +45,7 @@ Ctstn toutn 0 10p
 .include cells/snesense.spice
 Xdut vdd 0 inp inn outp outn toutp toutn clk iref vcmref tm_ofs_in tm_inj_in buf_en_in snesense
 
-* ---- analysis
+* analysis
 .save v(clk) v(xdut.ph1) v(xdut.ph1b) v(xdut.ph1e) v(xdut.ph1eb) v(xdut.ph2) v(xdut.ph2b) v(xdut.s1nn) v(xdut.s1nnb) v(xdut.s1nt) v(xdut.s1ntb)
 + v(xdut.inj) v(xdut.injb) v(xdut.bufen) v(xdut.xph.tminj) v(xdut.vcmi)
 * 1 ns output step: the figures agree with a 0.1 ns step within 3 ps at tt, in 40% of the time
@@ -71,7 +65,7 @@ let vth_s3_3 = vcmi3 + vthn_v
 * the instants each measure finds go to phases_meas.txt in the run folder (a failed one still shows in the log)
 echo "phases: measured instants and edges, s" > phases_meas.txt
 
-* -- 50% crossings: t<window>_<signal>; falls and rises listed by window
+* 50% crossings: t<window>_<signal>; falls and rises listed by window
 let t1_ph1 = -1
 meas tran t1_ph1 when v(xdut.ph1)=$&vh fall=1 td=700n >> phases_meas.txt
 let t1_ph1e = -1
@@ -148,7 +142,7 @@ meas tran t4_ph1eb when v(xdut.ph1eb)=$&vh fall=1 td=1950n >> phases_meas.txt
 let t4_s1ntb = -1
 meas tran t4_s1ntb when v(xdut.s1ntb)=$&vh fall=1 td=1950n >> phases_meas.txt
 
-* -- switch turn-off instants at their own thresholds (F6), W1 and W3
+* switch turn-off instants at their own thresholds, W1 and W3
 let s3_off1 = -1
 meas tran s3_off1 when v(xdut.ph1e)=$&vth_s3_1 fall=1 td=700n >> phases_meas.txt
 let s3_off3 = -1
@@ -177,7 +171,7 @@ if vth_s1n_v < vdd_v
   meas tran s1n_n_off3 when v(xdut.s1nt)=$&vth_s1n_v fall=1 td=1700n >> phases_meas.txt
 end
 
-* -- edges, 10-90%, W1 and W2
+* edges, 10-90%, W1 and W2
 let e_ph1f = -1
 meas tran e_ph1f trig v(xdut.ph1) val=$&v90 fall=1 td=700n targ v(xdut.ph1) val=$&v10 fall=1 td=700n >> phases_meas.txt
 let e_ph1br = -1
@@ -195,7 +189,7 @@ meas tran e_ph2f trig v(xdut.ph2) val=$&v90 fall=1 td=950n targ v(xdut.ph2) val=
 let e_ph2br = -1
 meas tran e_ph2br trig v(xdut.ph2b) val=$&v10 rise=1 td=950n targ v(xdut.ph2b) val=$&v90 rise=1 td=950n >> phases_meas.txt
 
-* -- retiming (F7): phi1's rise in cycles 2, 3, 4; the retimed changes; PH1E's falls after them
+* retiming: phi1's rise in cycles 2, 3, 4; the retimed changes; PH1E's falls after them
 let r2_ph1e = -1
 meas tran r2_ph1e when v(xdut.ph1e)=$&vh fall=1 td=1200n >> phases_meas.txt
 let r3_ph1 = -1
@@ -216,7 +210,7 @@ let buf_q = -1
 meas tran buf_q when v(xdut.bufen)=$&vh rise=1 td=1950n >> phases_meas.txt
 
 
-* -- every measure succeeded?
+* every measure succeeded?
 let ok = 1
 foreach m vcmi1 vcmi3 t1_ph1 t1_ph1e t1_s1nn t1_ph1b t1_ph1eb t1_s1nnb t1_ph2 t1_ph2b t2_ph2 t2_ph2b t2_ph1 t2_ph1e t2_s1nn t2_ph1b t2_ph1eb t2_s1nnb t3_ph1 t3_ph1e t3_s1nt t3_ph1b t3_ph1eb t3_s1ntb t3_ph2 t3_ph2b t3_inj t3_injb t4_ph2 t4_ph2b t4_inj t4_injb t4_ph1 t4_ph1e t4_s1nt t4_ph1b t4_ph1eb t4_s1ntb s3_off1 s3_off3 s1p_p_off1 s1p_p_off3 s1n_p_off1 s1n_p_off3 s1p_n_off1 s1p_n_off3 s1n_n_off1 s1n_n_off3 e_ph1f e_ph1br e_ph2r e_ph2bf e_ph1r e_ph1bf e_ph2f e_ph2br r2_ph1e r3_ph1 r3_ph1e r4_ph1e ofs_nn ofs_nt inj_q buf_q
   if $m < 0
@@ -227,7 +221,7 @@ end
 
 if ok > 0
   * Sets of instants are gathered into vectors by index (full precision; $& text keeps 6 digits)
-  * F6: S1 is off when both halves are (the later instant); the lead is S1's turn-off minus S3's
+  * S1 is off when both halves are (the later instant); the lead is S1's turn-off minus S3's
   let half = vector(2)
   let leads = vector(4)
   let half[0] = s1p_n_off1

@@ -1,10 +1,6 @@
 snesense psrr: supply rejection at 1 MHz, switches held in phi2
-* Measures: psrr_db = 20 log10(8 / |Vout,diff / Vdd|) at 1 MHz: the supply ripple that reaches
-* the differential output, referred to the input through the channel's gain of 8. With no
-* mismatch the two halves cancel and the figure is very large; the row is judged over the
-* mismatch samples. An estimate of a clocked circuit from a held-phase ac analysis.
-* The held network is benches/held.inc (phase 2): the supply source carries ac 1.
-* Run time: a few seconds.
+* supply ripple at 1 MHz to the differential output, referred to the input by 8, phi2 held;
+* without mismatch the halves cancel, so the row is judged over the mismatch samples
 .param vincm=0.8
 .param phase=2
 .include benches/held.inc

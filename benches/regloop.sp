@@ -3,14 +3,14 @@ snesense regloop: step responses of the regulated-cascode loops, two in the OTA 
 .param phase=2
 .include benches/held.inc
 
-* --- output hold
+* output hold
 * each output held at 0.6 V through 100 Ohm, so the differential and common-mode loops do not
 * act within the 40 ns window and only the regulators respond
 VHOLD vhold 0 0.6
 RHOP outp vhold 100
 RHON outn vhold 100
 
-* --- steps at 5 ns
+* steps at 5 ns
 * OTA, from its CMFB port: 2 mV through 100 pF (the node's 10 MOhm DC path stays) steps the sink
 * current into both folding nodes, and each regulator's output (gcn, gcp) follows its own loop
 VSTC stc_s 0 pulse(0 2m 5n 20p 20p 1 2)

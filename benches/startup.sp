@@ -1,17 +1,12 @@
 snesense startup: bias start on a supply ramp, with IREF before and after VDD
-* Two copies of the bias generator with their real loads (the core, the powered-down buffers and the
-* switched-capacitor network, phase lines held at phi1 levels): copy A gets its 10 uA before the
-* supply, copy B 1 us after the ramp has ended. Each copy's bias block and the rest have separate
-* supplies on the same ramp. start_us, the later copy's time from VDD = 1.08 V until every supply
-* current and bias line stays within 5% of its final value, is printed only when every final value
-* lies in its design window, so a bias that never starts prints none. The run goes 25 us past the
-* 1.08 V instant, so a branch still moving at the end prints more than 20 us.
+* copy A gets IREF before the supply, copy B 1 us after the ramp; start_us is printed only when
+* every final value lies in its window, so a bias that never starts prints none
 .param vincm=0.8
 .param tr0=0.5u
 .param trise=5u
 .param tiref_b=6.5u
 .param tstop=31u
-* --- supply ramps (the same source waveform for both supplies of both copies)
+* supply ramps (the same source waveform for both supplies of both copies)
 VRAMP ramp 0 PWL(0 0 {tr0} 0 {tr0+trise} {vdd})
 EDDBA vddba 0 ramp 0 1
 EDDCA vddca 0 ramp 0 1
@@ -21,7 +16,7 @@ VSBA vddba vddba_i 0
 VSCA vddca vddca_i 0
 VSBB vddbb vddbb_i 0
 VSCB vddcb vddcb_i 0
-* --- reference currents: 10 uA with 10 MOhm from the reference's own rail;
+* reference currents: 10 uA with 10 MOhm from the reference's own rail;
 * A: rail up from t = 0; B: the reference current rises at tiref_b in 100 ns (no resistor)
 VREFSUP vrefsup 0 1.2
 IREFA vrefsup irefa 10u
@@ -29,7 +24,7 @@ RIREFA vrefsup irefa 10Meg
 IREFB vrefsup irefb PWL(0 0 {tiref_b} 0 {tiref_b+100n} 10u)
 VCMR vcmref 0 0.6
 VIN vin 0 {vincm}
-* --- phase lines held at phi1 (relative to each copy's ramping supply), normal mode
+* phase lines held at phi1 (relative to each copy's ramping supply), normal mode
 .include cells/snesense.spice
 * the core sits at the top level, so that its inner nets can be probed in its extraction
 .subckt startup_copy VDDB VDDC IREF VCMREF VIN xn xp outp outn cmfb vbp vbpc vbn vbref vcmi

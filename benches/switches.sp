@@ -2,14 +2,14 @@ snesense switches: on-resistance of S1, S2 and S6 with their phases held at the 
 .param vincm=0.8
 .param dlt=5m
 
-* --- supply and references
+* supply and references
 VDD vdd 0 {vdd}
 VCMR vcmref_s 0 0.6
 RCMR vcmref_s vcmref 50
 VCMI vcmi_s 0 0.37
 RCMI vcmi_s vcmi 1k
 
-* --- test levels: each switch gets dlt across it, its other end at the level
+* test levels: each switch gets dlt across it, its other end at the level
 * S1 and S2 pass the input common mode (vincm); S6 passes the output, swept 0.45..0.75 V
 VL vl 0 {vincm}
 VLA vla vl {dlt}
@@ -18,7 +18,7 @@ VOA voa vo {dlt}
 
 .include cells/snesense.spice
 
-* --- copy A, phi1 normal mode: S1p (INP to bp), S1n normal (INN to bn)
+* copy A, phi1 normal mode: S1p (INP to bp), S1n normal (INN to bn)
 XNA vdd 0 inpa inna outpa outna xpa xna vcmi vcmref vdd 0 vdd 0 vdd vdd 0 0 vdd 0 vdd bpa bna
 + cfpa cfna snesense_scnet
 V1P vla m1p 0
@@ -30,7 +30,7 @@ R1NNB vl bna 100
 RDOPA outpa vcmref 10Meg
 RDONA outna vcmref 10Meg
 
-* --- copy B, phi1 test mode: S1n test (INP to bn)
+* copy B, phi1 test mode: S1n test (INP to bn)
 XNB vdd 0 inpb innb outpb outnb xpb xnb vcmi vcmref vdd 0 vdd 0 vdd 0 vdd vdd 0 0 vdd bpb bnb
 + cfpb cfnb snesense_scnet
 V1NT vla m1nt 0
@@ -40,7 +40,7 @@ RINNB vl innb 100
 RDOPB outpb vcmref 10Meg
 RDONB outnb vcmref 10Meg
 
-* --- copy C, phi2: S2 (bp to bn), S6p (cfp to OUTP), S6n (cfn to OUTN)
+* copy C, phi2: S2 (bp to bn), S6p (cfp to OUTP), S6n (cfn to OUTN)
 XNC vdd 0 inpc innc outpc outnc xpc xnc vcmi vcmref 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd bpc bnc
 + cfpc cfnc snesense_scnet
 V2 vla m2 0

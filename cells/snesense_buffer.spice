@@ -1,5 +1,5 @@
-* snesense_buffer is this amplifier with INN tied to OUT. The buffer bench opens that wire for its
-* loop-gain probe, so the inverting input stays a port here.
+* snesense_buffer
+* the inverting input stays a port of the amplifier, so that the buffer bench can open the loop
 .subckt snesense_buffer_amp VDD VSS INP INN OUT IBUF EN
 
 * power-down
@@ -13,8 +13,7 @@ XMPD gin enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMPU stg1 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * local bias
-* The shared IBUF line is a high-impedance gate node that both buffers would kick through Cgd, so
-* each buffer makes its own nbias from a local diode.
+* own nbias from a local diode, so neither buffer kicks the shared IBUF gate line
 * copy of the IBUF diode at its 2u/8u: Vgs 0.51..0.56 V sits near pbias (0.52..0.84 V), so the
 * copy is 0.99 x IBUF at ss_cold and 1.03 at ff_cold (1.12 at 2u/2u); 16 um2 for matching
 XMBN pbias IBUF VSS VSS sg13_lv_nmos w=2u l=8u ng=1

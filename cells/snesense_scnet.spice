@@ -1,10 +1,9 @@
-* snesense_scnet: switched-capacitor gain-of-8 network
+* snesense_scnet
 .subckt snesense_scnet VDD VSS INP INN OUTP OUTN XP XN VCMI VCMREF PH1 PH1B PH1E PH2 PH2B
 + S1NN S1NNB S1NT S1NTB INJ INJB BP BN CFP CFN
-* --- Cs: 16 units of 250 fF (12.86 um square cap_cmim: 248 fF area + 2 fF edge) a side = 4.0 pF
-* (>= 4 pF); identical units with Cf keep Cs/Cf = 8 despite the MIM edge term (F9). Upper
-* plate (PLUS) on the OTA input X, lower plate (MINUS, more substrate parasitic) on the driven
-* bottom-plate node. Separate instances so that each unit draws its own mismatch.
+* Cs, 16 units of 250 fF a side
+* the same unit as Cf, so Cs/Cf stays 8 with the MIM's edge term; one instance a unit, so each
+* draws its own mismatch; the lower plate on the driven bottom-plate node
 XCSP1 xp bp cap_cmim w=12.86u l=12.86u
 XCSP2 xp bp cap_cmim w=12.86u l=12.86u
 XCSP3 xp bp cap_cmim w=12.86u l=12.86u
@@ -37,58 +36,55 @@ XCSN13 xn bn cap_cmim w=12.86u l=12.86u
 XCSN14 xn bn cap_cmim w=12.86u l=12.86u
 XCSN15 xn bn cap_cmim w=12.86u l=12.86u
 XCSN16 xn bn cap_cmim w=12.86u l=12.86u
-* --- Cf: 2 units a side = 0.5 pF, same unit cell; output plate cf[pn] switched by S4/S6
+* Cf, 2 units a side
 XCFP1 xp cfp cap_cmim w=12.86u l=12.86u
 XCFP2 xp cfp cap_cmim w=12.86u l=12.86u
 XCFN1 xn cfn cap_cmim w=12.86u l=12.86u
 XCFN2 xn cfn cap_cmim w=12.86u l=12.86u
-* --- Cinj: a quarter unit (6.40 um square, 62.5 fF) a side, always on X; plate inj[pn]
+* Cinj, 62.5 fF a side: 0.6 V steps give 150 mV differential at the input
 XCIP xp injp cap_cmim w=6.40u l=6.40u
 XCIN xn injn cap_cmim w=6.40u l=6.40u
-* --- S1: bottom-plate sampling switches
+* S1, bottom-plate sampling
 * Ron*Cs 20.6 ns at ss_cold, vincm 0.6 V (switches bench), where both halves are near threshold
 XS1PN bp PH1 INP VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XS1PP bp PH1B INP VDD sg13_lv_pmos w=8u l=0.13u ng=2
-* S1n, normal mode: INN onto Cs_n in phi1 when TM_OFS = 0
+* S1n, normal mode
 XS1NNN bn S1NN INN VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XS1NNP bn S1NNB INN VDD sg13_lv_pmos w=8u l=0.13u ng=2
-* S1n, test mode: INP onto Cs_n in phi1 when TM_OFS = 1 (zero differential input: the
-* channel's own offset)
+* S1n, test mode: INP onto Cs_n
 XS1NTN bn S1NT INP VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XS1NTP bn S1NTB INP VDD sg13_lv_pmos w=8u l=0.13u ng=2
-* --- S2: bottom plates shorted in phi2, in series with Cs during charge transfer
+* S2, bottom plates shorted in phi2
 * 1.29 kOhm at ss_cold, vincm 0.6 V (switches bench); half this width read 2.58 kOhm
 XS2N bp PH2 bn VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XS2P bp PH2B bn VDD sg13_lv_pmos w=32u l=0.13u ng=8
-* --- S3: top plates to VCMI on the early phase
-* NMOS only: VCMI is 0.25..0.66 V, so its Vgs is VDD - VCMI >= 0.66 V; small, as its charge lands
-* on X when it opens first
+* S3, top plates to VCMI on the early phase
+* nmos only: VCMI is 0.25..0.66 V, so Vgs >= 0.66 V; small, as its charge lands on X
 XS3P xp PH1E VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XS3N xn PH1E VCMI VSS sg13_lv_nmos w=2u l=0.13u ng=1
-* --- S4: Cf output plates to VCMREF in phi1 (no OTA current through it: F1)
+* S4, Cf's output plates to VCMREF in phi1
 XS4PN cfp PH1 VCMREF VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XS4PP cfp PH1B VCMREF VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XS4NN cfn PH1 VCMREF VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XS4NP cfn PH1B VCMREF VDD sg13_lv_pmos w=2u l=0.13u ng=1
-* --- S5: OUTP to OUTN in phi1 (zero differential at rest; the CMFB holds the CM)
+* S5, outputs shorted in phi1
 XS5N OUTP PH1 OUTN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XS5P OUTP PH1B OUTN VDD sg13_lv_pmos w=4u l=0.13u ng=1
-* --- S6: Cf to the outputs in phi2, inside the loop
+* S6, Cf to the outputs in phi2
 * Ron*Cf 1.55 ns at ss_cold, worst over 0.45..0.75 V (switches bench); a third of this width
 * read 4.65 ns
 XS6PN cfp PH2 OUTP VSS sg13_lv_nmos w=12u l=0.13u ng=3
 XS6PP cfp PH2B OUTP VDD sg13_lv_pmos w=24u l=0.13u ng=6
 XS6NN cfn PH2 OUTN VSS sg13_lv_nmos w=12u l=0.13u ng=3
 XS6NP cfn PH2B OUTN VDD sg13_lv_pmos w=24u l=0.13u ng=6
-* --- Cinj drives: injp at VCMREF unless INJ (phi2 and TM_INJ), then VSS; injn the opposite
+* Cinj drives: injp VCMREF to VSS on INJ, injn the opposite
 XIJPHN injp INJB VCMREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XIJPHP injp INJ VCMREF VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XIJPL injp INJ VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XIJNHN injn INJ VCMREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XIJNHP injn INJB VCMREF VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XIJNL injn INJB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* --- estimated wire loads (kit cparasitic): OTA inputs 10 fF, bottom plates 20 fF (16 units
-* in a row), Cf plates 5 fF, outputs 30 fF (to the ADC and the buffers)
+* estimated wire loads
 XWXP xp VSS cparasitic c=10f
 XWXN xn VSS cparasitic c=10f
 XWBP bp VSS cparasitic c=20f

@@ -1,18 +1,9 @@
-"""The channel bench's figures, from the transient it writes (channel.dat).
+"""Figures of the channel bench from its transient, channel.dat.
 
     python3 measure/channel.py [PATH] [--png FILE]     (PATH default: $SIGNOFF_DIR/channel.dat)
 
-channel.dat is ngspice `wrdata` with wr_singlescale and wr_vecnames: a header of names
-(time v(clk) v(outp) v(outn) v(inp) v(inn) i(vdd), in any order) and one row of numbers a
-time point; time points need not be uniform. Prints, one a line:
-    fs_error_pct  gain  settle_ns  vocm  idd_ua
-and exits non-zero, with the reason on stderr, for a missing file, a missing column, a row
-that is not numbers, too few cycles, or no cycle fit to judge settling.
-
-Cycles: CLK crosses half of its high level (the maximum of v(clk)); cycle k runs from the
-rising edge r_k (phi1, sampling, starts) through the falling edge f_k (phi2, amplification,
-starts) to r_{k+1}. The first WARMUP_CYCLES complete cycles are power-up and are dropped.
-All values between samples are interpolated linearly in time.
+Cycle k runs from CLK's rising edge r_k (phi1) through its falling edge f_k (phi2) to r_{k+1};
+the first WARMUP_CYCLES are power-up and are dropped.
 """
 
 import argparse

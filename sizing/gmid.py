@@ -1,23 +1,10 @@
 """gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the specification's corners.
 
-Sweeps Vgs of one device per length (W = 5 um, ng = 1, Vsb = 0) at |Vds| = 0.3 V and
-0.6 V in ngspice, at each corner of signoff/snesense.limits.toml (process -> mos_tt,
-mos_ss, mos_ff of cornerMOSlv.lib; its vdd bounds the sweep; its temperature), reads the
-operating point from the kit's inner PSP instance (ids, gm, gds, vth, vdss, cgg, cgsol, cgdol), writes
-build/gmid/<device>_<corner>.csv, build/gmid/summary.txt and, with --plots,
-doc/gmid_nmos.png and doc/gmid_pmos.png.
-
     .venv/bin/python sizing/gmid.py [--out build/gmid] [--plots]
 
-PMOS values are magnitudes (Vsg, Vsd, |Vth|, source-to-drain current). Definitions:
-    gm/ID = gm / ids                      (1/V)
-    ID/W  = ids / W                       (uA/um)
-    gm*ro = gm / gds                      (V/V, intrinsic gain)
-    fT    = gm / (2 pi Cgg)               (MHz; Cgg = PSP's intrinsic cgg + overlaps cgsol + cgdol,
-                                           the capacitance behind PSP's own fug)
-    Vdsat = 2 / (gm/ID)                   (V, the square-law estimate; PSP's own vdss beside it)
-
-lookup(device, corner, l_um, gmid) reads the CSVs and interpolates at a given gm/ID.
+One device per length (W = 5 um, ng = 1, Vsb = 0) at |Vds| = 0.3 and 0.6 V; PMOS values are
+magnitudes. fT = gm / (2 pi Cgg) with Cgg = cgg + cgsol + cgdol; Vdsat = 2 / (gm/ID) beside the
+model's vdss.
 """
 
 import argparse
