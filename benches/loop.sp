@@ -1,25 +1,18 @@
 snesense loop: phase margins of the differential and common-mode loops, switches held in phi2
-* Measures: pm_diff_deg, pm_cm_deg, each loop's unity-gain frequency (ugf_diff_mhz, ugf_cm_mhz) and
-* gain at 100 kHz (t100k_diff_db, t100k_cm_db), and the SC CMFB's systematic output CM error vocm_sys_mv
-* (F5) with the CMFB node's distance from VBREF (vcmfb_mv).
-* The amplification phase as transistors: bias, switched-capacitor network (S2 and S6 on, S1, S3,
-* S4, S5 off), the OTA, the SC CMFB in phi2 (Cr across Cc) and the powered-down buffers, with
-* the 2 pF ADC and 10 pF tester loads. Phase lines are held at phi2 levels by the bench.
-* Both loops are broken at the OTA's outputs, where they carry their DC, by Middlebrook's double
-* injection (series voltage, then shunt current; T = (Tv Ti - 1)/(Tv + Ti + 2)), differential
-* (+1/-1) for the differential loop and common (+1/+1) for the CM loop. No ideal amplifier
-* closes either loop.
-* The held network and the DC of the nodes that phi1 sets are in benches/held.inc.
-* Run time: a few seconds.
+* the amplification phase with its switches held at phi2 levels; both loops broken at the ota
+* outputs by Middlebrook's double injection, differential and common
 .param vincm=0.8
 .param phase=2
 .include benches/held.inc
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 op
 let vshift = 0.6 - v(vbref)
 alter vsh dc = vshift
-* the SC CMFB's steady state: its systematic output CM error (F5)
+* the SC CMFB's steady state: its systematic output CM error
 op
 let vocm_sys_mv = ((v(outp)+v(outn))/2 - 0.6)*1e3
 let vcmfb_mv = (v(cmfb) - v(vbref))*1e3
@@ -42,6 +35,8 @@ set p_di = $curplot
 let td = (tvd*tid - 1)/(tvd + tid + 2)
 let td_mag = mag(td)
 let td_ph = cph(td)*180/pi
+let td_db = db(td_mag)
+wrdata loop_diff.dat td_db td_ph
 meas ac ugf_d when td_mag=1 fall=1
 meas ac ph_d find td_ph at=ugf_d
 meas ac a0_d find td_mag at=100k
@@ -67,6 +62,8 @@ let tvc = {$p_cv}.tvc
 let tc = (tvc*tic - 1)/(tvc + tic + 2)
 let tc_mag = mag(tc)
 let tc_ph = cph(tc)*180/pi
+let tc_db = db(tc_mag)
+wrdata loop_cm.dat tc_db tc_ph
 meas ac ugf_c when tc_mag=1 fall=1
 meas ac ph_c find tc_ph at=ugf_c
 meas ac a0_c find tc_mag at=100k
