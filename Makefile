@@ -13,7 +13,7 @@ CROSS  := crossings/snesense_crossings.toml
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs
 CROSS_BENCHES := loop buffer startup phases ota regloop switches
 
-.PHONY: help setup run test pytest rules signoff sim gmid layout crossings clean
+.PHONY: help setup run test pytest rules signoff sim gmid layout flow crossings clean
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 17
@@ -50,6 +50,10 @@ gmid: setup      ## gm/ID tables of sg13_lv_nmos/pmos at the five corners (build
 
 layout: setup    ## build/gds/snesense_core.gds from layout/core.py, and doc/layout_core.png
 	$(PY) layout/core.py --png
+
+flow: setup      ## the sequencer through the stock OpenROAD flow and its sign-off STA (build/flow), doc/sequencer_layout.png
+	bash flow/run.sh
+	$${PYTHON_EXE:-python3} flow/layout_png.py
 
 crossings: layout ## the short benches and the channel at the crossings CI leaves out; writes doc/crossings.md (not in CI)
 	@mkdir -p build/crossings
