@@ -2,6 +2,8 @@
 # Tools the project needs on PATH: ngspice (45), signoff (the project's sign-off), python3 (3.11).
 # Python packages (requirements.txt) go into .venv, which every target makes first.
 
+SHELL  := bash
+.SHELLFLAGS := -eo pipefail -c
 VENV   := .venv
 PY     := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -13,7 +15,7 @@ CROSS  := crossings/snesense_crossings.toml
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs
 CROSS_BENCHES := loop buffer startup phases ota regloop switches
 
-.PHONY: help setup run test pytest rules signoff sim gmid layout flow crossings clean
+.PHONY: help setup run test pytest rules signoff sim gmid layout flow record crossings clean
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 17
@@ -54,6 +56,11 @@ layout: setup    ## build/gds/snesense_core.gds from layout/core.py, and doc/lay
 flow: setup      ## the sequencer through the stock OpenROAD flow and its sign-off STA (build/flow), doc/sequencer_layout.png
 	bash flow/run.sh
 	$${PYTHON_EXE:-python3} flow/layout_png.py
+
+record: setup    ## a 10^5-sample telemetry record through the model at tt: build/record, doc/record.png (not in CI)
+	@mkdir -p build/record
+	signoff sim $(CONFIG) model --corner tt --out build/record/sim | tee build/record/sim.log
+	$(PY) model/record.py build/record/sim/spec/model/tt/model.json --png doc/record.png | tee build/record/record.log
 
 crossings: layout ## the short benches and the channel at the crossings CI leaves out; writes doc/crossings.md (not in CI)
 	@mkdir -p build/crossings

@@ -4,6 +4,8 @@
 * (~80 pA into the cmfb sinks) moved nodes held by 1 TOhm by hundreds of mV, and ten times 10 MOhm
 * moves either phase margin by < 0.1 deg; VSH puts the cmfb node at the sc cmfb's steady state
 .param rdc=1e7
+* series inductance of X's dc path: the noise bench opens the path above a few Hz with 1 MH
+.param ldc=1n
 .param rcm=1e7
 VDD vdd 0 dc {vdd} ac 0
 VREFSUP vrefsup 0 {vdd}
@@ -46,8 +48,10 @@ IZN 0 outn dc 0 ac 0
 * DC of the nodes the other phase sets
 VXTP xdcp vcmi dc 0
 VXTN xdcn vcmi dc 0
-RDXP xp xdcp {rdc} noisy=0
-RDXN xn xdcn {rdc} noisy=0
+RDXP xp xdlp {rdc} noisy=0
+RDXN xn xdln {rdc} noisy=0
+LDXP xdlp xdcp {ldc}
+LDXN xdln xdcn {ldc}
 RDBP bp vin_s {rdc} noisy=0
 RDBN bn vin_s {rdc} noisy=0
 RSCP outp cms {rcm} noisy=0

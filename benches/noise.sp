@@ -1,55 +1,86 @@
-snesense noise: input-referred noise, an estimate from .noise of each phase
-* Measures: vn_in_uv (stated as an estimate: ngspice has no periodic noise analysis and its
-* devices are silent in transient), and its parts vn_phi1_cs_uv, vn_phi1_cf_uv, vn_phi2_uv.
-* phi1 (sampling), held: the noise across the sampling capacitors, v(bp)-v(xp)-(v(bn)-v(xn)),
-*   integrated from 1 Hz to 10 GHz, is the sampled kT/C-type noise (switches S1, S3, the input
-*   source, VCMI) that phi2 transfers as an input-referred voltage; the noise across Cf,
-*   v(cfp)-v(xp)-(v(cfn)-v(xn)), reset by S4, reaches the output 1:1, so the input as 1/8.
-* phi2 (amplification), held: the OTA's and switches' output noise v(outp,outn), integrated
-*   from 1 kHz to 10 GHz, which the ADC samples; referred to the input by 1/8. Below 1 kHz the
-*   OTA's 1/f noise is offset drift, which the test-mode offset reading follows.
-* The three add in power. Probes EVCS/EVCF are bench voltmeters (noiseless, no load).
-* The held network is benches/held.inc.
-* Run time: a few seconds.
+snesense noise: input-referred noise, an estimate from .noise of each held phase
+* ngspice has no periodic noise analysis: each phase is held and its .noise integrated, so
+* vn_in_uv is an estimate.
+* phi1: the charge that S3 leaves on X, (Cs v_cs + Cf v_cf - Cp v_x)/Cs differential, is what phi2
+* carries to the output; Cs, Cf and Cp come from an ac run of the same held network.
+* phi2: the OTA's and switches' output noise that the ADC samples, referred to the input by 1/8;
+* X's dc path is opened above a few Hz, or its 10 MOhm would lift the noise gain below ~10 kHz.
 .param vincm=0.8
 .param phase=2
 .include benches/held.inc
-EVCS1 vcs1 0 bp xp 1
-EVCS vcs vcs1 xn bn 1
-EVCF1 vcf1 0 cfp xp 1
-EVCF vcf vcf1 xn cfn 1
+
+* capacitance probe at X, 0 A unless the deck drives it
+IAXP 0 xp dc 0 ac 0
+IAXN 0 xn dc 0 ac 0
+
+* noiseless probe of the sampled charge: vq = v_cs + (Cf/Cs) v_cf - (Cp/Cs) v_x, differential;
+* the deck sets the two weights from the ac run
+EQS q1 0 bp xp 1
+EQSN q2 q1 xn bn 1
+EQF q3 q2 cfp xp 0.125
+EQFN q4 q3 xn cfn 0.125
+EQP q5 q4 xp 0 -0.1
+EQPN vq q5 xn 0 0.1
+
 .control
 set num_threads=1
-* --- phi2: output noise
+
+* phi2: output noise, 1 kHz to 10 GHz (below 1 kHz the OTA's 1/f noise is offset drift, which
+* the test-mode offset reading follows)
+alterparam ldc=1e6
+reset
 op
 let vshift = 0.6 - v(vbref)
 alter vsh dc = vshift
-* the noise analysis needs an input source with an ac value (its input-referred density is
-* not used: the channel's input is differential)
+* .noise needs an input source with an ac value; its input-referred density is not used
 alter vin ac = 1
 noise v(outp,outn) vin dec 20 1k 10g
 let vn2 = onoise_total
 set p_n2 = $curplot
-* --- phi1: sampled noise across Cs and across Cf
+
+* phi1: capacitances at X at 1 MHz, X driven by +-1 A ac; S3's conductance is the real part
 alterparam phase=1
 reset
 op
 let vshift = 0.6 - v(vbref)
 alter vsh dc = vshift
+alter iaxp ac = 1
+alter iaxn ac = -1
+ac lin 1 1meg 1meg
+* the bottom plates' current reaches the input source through RINP (50 Ohm)
+let ctot = imag(1/v(xp))/(2*pi*1e6)
+let cs = imag(((v(inp) - v(vin_s))/50)/(v(xp) - v(bp)))/(2*pi*1e6)
+set p_c = $curplot
+alter iaxp ac = 0
+alter iaxn ac = 0
+
+* phi1: the sampled charge over Cs, 1 Hz to 10 GHz
+* Cf from Cs: 2 of the same 250 fF units against 16
+let cs_f = real({$p_c}.cs)
+let cf_f = cs_f*2/16
+let cp_f = real({$p_c}.ctot) - cs_f - cf_f
+let wcf = cf_f/cs_f
+let wcp = cp_f/cs_f
+alter eqf gain = wcf
+alter eqfn gain = wcf
+alter eqp gain = -wcp
+alter eqpn gain = wcp
 alter vin ac = 1
-noise v(vcs) vin dec 20 1 10g
-let vcs1 = onoise_total
-set p_n4 = $curplot
-noise v(vcf) vin dec 20 1 10g
-let vcf1 = onoise_total
-set p_n6 = $curplot
+noise v(vq) vin dec 20 1 10g
+let vq1 = onoise_total
+set p_nq = $curplot
+
+let cs_ff = {$p_c}.cs_f*1e15
+let cf_ff = {$p_c}.cf_f*1e15
+let cp_ff = {$p_c}.cp_f*1e15
 let vn_phi2_uv = {$p_n2}.vn2/8*1e6
-let vn_phi1_cs_uv = {$p_n4}.vcs1*1e6
-let vn_phi1_cf_uv = {$p_n6}.vcf1/8*1e6
-let vn_in_uv = sqrt(vn_phi2_uv^2 + vn_phi1_cs_uv^2 + vn_phi1_cf_uv^2)
+let vn_phi1_q_uv = {$p_nq}.vq1*1e6
+let vn_in_uv = sqrt(vn_phi2_uv^2 + vn_phi1_q_uv^2)
 echo "vn_in_uv = $&vn_in_uv"
 echo "vn_phi2_uv = $&vn_phi2_uv"
-echo "vn_phi1_cs_uv = $&vn_phi1_cs_uv"
-echo "vn_phi1_cf_uv = $&vn_phi1_cf_uv"
+echo "vn_phi1_q_uv = $&vn_phi1_q_uv"
+echo "cs_ff = $&cs_ff"
+echo "cf_ff = $&cf_ff"
+echo "cp_ff = $&cp_ff"
 .endc
 .end
