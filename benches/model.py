@@ -17,7 +17,9 @@ from measure import channel as channel_measure  # noqa: E402
 from model import snesense_model as model  # noqa: E402
 
 TOP_CELL = ROOT / "cells" / "snesense.spice"
-STEP_CYCLES = (4, 5)          # judged cycles: -25 mV sampled, then +25 mV
+STEP_CYCLES = (10, 11)        # judged cycles: -25 mV sampled, then +25 mV
+HELD_CYCLE = 9                # the cycle before, at the same -25 mV as the first judged one
+HELD_SETTLED = 5e-4           # the held and first judged outputs agree within this part of it
 STEP_LEVELS_V = (-0.025, 0.025)   # the model's inputs: the step of model_channel.sp
 CM_SETTLED_V = 5e-3           # the judged cycles' output CMs agree within this
 NGSPICE = "ngspice"
@@ -129,6 +131,11 @@ def channel_gain(path):
     cyc = [cycles[k - 1] for k in STEP_CYCLES]
     vin = channel_measure.vin_k(d, cyc)
     vout = channel_measure.vout_k(d, cyc)
+    held = channel_measure.vout_k(d, [cycles[HELD_CYCLE - 1]])[0]
+    if abs(held - vout[0]) > HELD_SETTLED * abs(vout[0]):
+        raise BenchError(f"{path}: cycle {HELD_CYCLE} read {held * 1e3:.4f} mV, cycle "
+                         f"{STEP_CYCLES[0]} {vout[0] * 1e3:.4f} mV at the same input: the channel "
+                         "has not settled from power-up in the judged cycles")
     t = np.array([r1 for _, _, r1 in cyc]) - channel_measure.SAMPLE_OFFSET_S
     vocm = 0.5 * (channel_measure.at(d, "outp", t) + channel_measure.at(d, "outn", t))
     if abs(vocm[1] - vocm[0]) > CM_SETTLED_V:

@@ -20,8 +20,8 @@ RCMR vcmref_s vcmref 50
 VCLK clk_s 0 PULSE({vdd} 0 {tper/2} 1n 1n {tper/2-1n} {tper})
 RCLK clk_s clk 100
 
-* input: -25 mV, then +25 mV from mid-phi2 of cycle 4, 5 ns edge, 50 Ohm a side
-VDIF vdif 0 PWL(0 -25m {5*tper-150n} -25m {5*tper-145n} 25m)
+* input: -25 mV, then +25 mV from mid-phi2 of cycle 10, 5 ns edge, 50 Ohm a side
+VDIF vdif 0 PWL(0 -25m {11*tper-150n} -25m {11*tper-145n} 25m)
 BINP inp_s 0 V = {vincm} + 0.5*v(vdif)
 BINN inn_s 0 V = {vincm} - 0.5*v(vdif)
 RINP inp_s inp 50
@@ -40,10 +40,14 @@ CTSTN toutn 0 10p
 
 XDUT vdd 0 inp inn outp outn toutp toutn clk iref vcmref tm_ofs tm_inj buf_en snesense
 
-* a power-up from 0 V (uic), as in the channel bench; cycles 1 to 3 are the cmfb's start
+* a power-up from 0 V (uic), as in the channel bench; cycles 1 to 9 are the start: the x
+* common mode, reset through vcmi's source impedance, keeps about half its error a cycle, and
+* s1 near threshold turns the current this leaves through it at the sampling instant into a
+* differential error in proportion to the input (ss_cold, vincm 0.6 V: +1.4% in cycle 4,
+* +0.03% in cycle 10)
 .control
 save v(clk) v(outp) v(outn) v(inp) v(inn) i(vdd)
-tran 0.2n 3.01u 0 1n uic
+tran 0.2n 6.01u 0 1n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=8

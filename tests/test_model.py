@@ -269,9 +269,9 @@ def write_channel(path, vouts, vins, cms, gain_step=None):
 
 def test_channel_gain_known(tmp_path):
     path = tmp_path / "model_channel.dat"
-    vins = [-0.025] * 5 + [0.025, 0.025]
-    vouts = [-0.2] * 5 + [0.1996, 0.1996]
-    write_channel(path, vouts, vins, [0.6] * 7)
+    vins = [-0.025] * 11 + [0.025, 0.025]
+    vouts = [-0.2] * 11 + [0.1996, 0.1996]
+    write_channel(path, vouts, vins, [0.6] * 13)
     g, vin, vout, vocm = bench.channel_gain(path)
     assert g == pytest.approx((0.1996 + 0.2) / 0.05, rel=1e-6)
     assert vin == pytest.approx([-0.025, 0.025], rel=1e-6)
@@ -279,20 +279,33 @@ def test_channel_gain_known(tmp_path):
 
 def test_channel_gain_swapped_step(tmp_path):
     path = tmp_path / "model_channel.dat"
-    write_channel(path, [0.2] * 5 + [-0.1996] * 2, [0.025] * 5 + [-0.025] * 2, [0.6] * 7)
+    write_channel(path, [0.2] * 11 + [-0.1996] * 2, [0.025] * 11 + [-0.025] * 2, [0.6] * 13)
     g, _, _, _ = bench.channel_gain(path)
     assert g == pytest.approx((0.1996 + 0.2) / 0.05, rel=1e-6)
-    write_channel(path, [-0.2] * 5 + [-0.1996] * 2, [0.025] * 5 + [-0.025] * 2, [0.6] * 7)
+    write_channel(path, [-0.2] * 11 + [-0.1996] * 2, [0.025] * 11 + [-0.025] * 2, [0.6] * 13)
     g, _, _, _ = bench.channel_gain(path)
     assert g == pytest.approx(-0.008, rel=1e-6)
 
 
 def test_channel_gain_unsettled_cm_fails(tmp_path):
     path = tmp_path / "model_channel.dat"
-    write_channel(path, [-0.2] * 5 + [0.2] * 2, [-0.025] * 5 + [0.025] * 2,
-                  [0.7, 0.65, 0.63, 0.62, 0.62, 0.61, 0.6])
+    write_channel(path, [-0.2] * 11 + [0.2] * 2, [-0.025] * 11 + [0.025] * 2,
+                  [0.7, 0.68, 0.66, 0.65, 0.64, 0.63, 0.63, 0.62, 0.62, 0.62, 0.62, 0.61, 0.6])
     with pytest.raises(bench.BenchError):
         bench.channel_gain(path)
+
+
+def test_channel_gain_unsettled_start_fails(tmp_path):
+    path = tmp_path / "model_channel.dat"
+    vins = [-0.025] * 11 + [0.025] * 2
+    vouts = [-0.2] * 9 + [-0.2002, -0.2] + [0.1996] * 2
+    write_channel(path, vouts, vins, [0.6] * 13)
+    with pytest.raises(bench.BenchError):
+        bench.channel_gain(path)
+    vouts[9] = -0.20002
+    write_channel(path, vouts, vins, [0.6] * 13)
+    g, _, _, _ = bench.channel_gain(path)
+    assert g == pytest.approx((0.1996 + 0.2) / 0.05, rel=1e-6)
 
 
 def test_channel_gain_missing_or_short(tmp_path):

@@ -256,3 +256,75 @@ core on, the core is its extraction unless a line says schematic.
 - Seen: CMFB read 3.24 fF to foldn against 2.13 fF to foldp. Cause: the two fold lines of each
   sink row were at different distances from the gate line. Fix: each half of a sink row mirrors
   the other, with a second pair of fold risers: 2.72 and 2.71 fF.
+
+## Model, sequencer, flow and datasheet
+
+### The model bench's gain read after power-up was wrong
+- Seen (model bench, first cut): judging cycles 1 and 2 of the short channel transient, the
+  output CM was still 20 to 100 mV off; the gain read 7.99983 at tt against a settled 7.9917,
+  and 7.964 against 7.986 at ss_cold, vincm 1.0. With cycles 3 and 4 the CM of the two judged
+  cycles was still 10 mV apart at ss_cold and ss_hot.
+- Fix: 6 cycles, cycles 4 and 5 judged, and the bench refuses a judged pair whose output CMs
+  differ by more than 5 mV. Cost: 111 to 165 s of one core a corner, over the 90 s aimed for.
+- Tried and dropped: a transient started with uic from the held OTA deck's operating point
+  (.ic on 105 nodes) gained nothing, as the PSP models keep inner nodes that .ic cannot reach;
+  an operating point with the CMFB node and outputs forced by .ic stopped with "timestep too
+  small" at ss_cold, vincm 1.0. A 4 ns maximum step saved 9% of the iterations only.
+
+### The first planted model fault was not caught
+- Seen: the VBPC replica XMP4 at 5 um read 65.41 dB at ss_hot (ota bench), above the 64 dB row.
+- Fix: the planted slip is the VBPC triode device XMP3 at its earlier 1.5 um: 63.01 dB at
+  ss_hot, caught by ota_a0; the model bench followed it (A0 63.03 dB, model gain error -0.701%
+  against -0.668% on transistors).
+
+### The noise estimate: one probe of the sampled charge
+- Seen (noise bench before the change): the noise across Cs and across Cf added in power, S3's
+  reset noise weighted by 1 + 1/64, 70.0 uV at tt.
+- Fix: one probe of the charge that S3 leaves on X, (Cs v_cs + Cf v_cf - Cp v_x)/Cs
+  differential, Cs and Cp from an ac run of the same held network: 57.8 uV at tt for the
+  sampling phase. The model's kT/C term at the same capacitances, sqrt(2 k T (Cs+Cf+Cp))/Cs,
+  reads 50.4 uV: the probe is 1.15x higher at tt and 1.10x at ff_hot. Read from the kit's
+  model cards, the lv PMOS has a thermal-noise factor fnto of 1.85, so a PMOS switch at Vds = 0
+  reads 1.85x kT/C in power; the switches' induced gate noise adds more above 10 GHz. The probe
+  stays the figure (the higher of the two) and the model's term is printed beside it.
+- Seen: the 10 MOhm dc path on X lifts the phi2 noise gain below ~10 kHz (19.5% of the phi2
+  power between 1 and 10 kHz). Fix: a noiseless 1 MH inductor in series with that path in the
+  noise run: 41.2 -> 38.8 uV at tt.
+- Still missed (stretch): 69.6 uV at tt, 80.6 uV at ff_hot (noise bench) against 60 uV.
+
+### Flow
+- Seen: check_setup warned that rst_n had no input delay. Cause: rst_n is asynchronous and
+  bounded by set_max_delay. Fix: the sign-off STA lists every check_setup flag except that
+  one, and any other warning fails the bench.
+- Seen: the detailed router writes an empty report when it leaves no violation, so an empty
+  file proved nothing. Fix: 0 is printed only when the report exists, the route log shows
+  detailed routing completed, and the log's last count agrees with the report.
+- Seen: with an input minimum delay of 0 and 0.17 to 0.37 ns of clock-tree latency, 7 endpoints
+  missed hold. Fix: a 0.1 ns hold margin; the flow inserted 6 hold buffers, and the fast corner
+  closes at +0.110 ns.
+- Seen: the platform's KLayout deck (`make drc`, run once by hand) reports 15 items, all global
+  density rules marked on the whole 98 um block; no geometric error. A block this small can't
+  meet chip-level fill density alone. Not part of route_violations and not in the script.
+
+### The model bench judged its step before the channel had settled (ss_cold, vincm 0.6 V)
+- Seen: with cycles 4 and 5 judged, the step gain read 8.0674 at ss_cold, vincm 0.6 V, against
+  the model's 7.9860, a 1.02-point miss (`signoff sim signoff/snesense.toml model --corner
+  ss_cold --at vincm=0.6`; the schematic core read the same); at vincm 1.0 V the bench refused
+  an unsettled output CM.
+- Cause: X's common mode, reset each phi1 by S3 through VCMI's source impedance, keeps about
+  half its power-up error a cycle (+94 mV above VCMI at the end of phi1 in cycle 1, 7.4 mV in
+  cycle 5, 0.26 mV settled); VCMI recovers with ~0.4 us against a 0.24 us phi1. The common-mode
+  current this leaves in S1 at the sampling instant (~75 nA in cycle 5) meets S1 near threshold
+  at 1.08 V and 0 C, whose resistance depends on the input level (7.0 against 4.6 kOhm at
+  -25 mV): a differential error in proportion to the input, +1.4% in cycle 4, halving each
+  cycle. With VCMI forced by an ideal source in a diagnostic copy the excess was gone.
+- Fix (bench): the step is judged in cycles 10 and 11, and the bench refuses a run whose cycle 9
+  and cycle 10, at the same input, differ by more than 0.05%: agreement 0.0005 to 0.013 points
+  at tt, ss_cold and ss_hot (0.8 V) and ss_cold at 0.6 and 1.0 V. Cost: 200 to 264 s of one
+  core a corner.
+- Open (circuit): the same state answers an input common-mode step. At ss_cold, +25 mV held and
+  the input CM stepping from 0.63 to 0.60 V, the next sample read 2.47 mV low (1.24% of the
+  signal), then 1.29, 0.67, 0.35, 0.18 mV. No row judges it. The channel bench's staircase at
+  ss_cold, vincm 0.6 V carries the tail of the power-up transient in its first judged cycles
+  (-1.37 mV in cycle 5, -0.47 mV in cycle 6): its gain 8.009 against the settled 7.986. The
+  remedy is a lower source impedance for VCMI (not yet simulated).
