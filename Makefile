@@ -1,5 +1,6 @@
 # snesense: the index of what can be run. `make help` lists the targets.
-# Tools the project needs on PATH: ngspice (45), signoff (the project's sign-off), python3 (3.11).
+# Tools the project needs on PATH: ngspice (45), signoff (the project's sign-off), python3 (3.11),
+# iverilog and vvp (13), and OpenROAD-flow-scripts in $FLOW_HOME for the flow bench.
 # Python packages (requirements.txt) go into .venv, which every target makes first.
 
 SHELL  := bash
@@ -14,8 +15,9 @@ RUNDIR := build/signoff/snesense.sim.channel/spec/channel
 CROSS  := crossings/snesense_crossings.toml
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs
 CROSS_BENCHES := loop buffer startup phases ota regloop switches
+SEQ_VVP := build/rtl/sequencer.vvp
 
-.PHONY: help setup run test pytest rules signoff sim gmid layout flow record crossings clean
+.PHONY: help setup run test pytest rules signoff sim gmid layout sequencer flow record crossings clean
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 17
@@ -40,15 +42,21 @@ pytest: setup    ## the Python tests (measurement and layout-rule scripts)
 rules: layout    ## LU.b and wide-metal spacing of the drawn core (layout/rules.py)
 	$(PY) layout/rules.py build/gds/snesense_core.gds --cell snesense_core
 
-signoff: layout  ## signoff run on every configuration in signoff/ (its last line is the verdict)
+signoff: layout sequencer  ## signoff run on every configuration in signoff/ (its last line is the verdict)
 	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c -v"; signoff run $$c -v; done
 
-sim: setup       ## one bench at one corner while designing: make sim BENCH=loop CORNER=tt
+sim: setup sequencer  ## one bench at one corner while designing: make sim BENCH=loop CORNER=tt
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 gmid: setup      ## gm/ID tables of sg13_lv_nmos/pmos at the five corners (build/gmid) and doc/gmid_*.png
 	$(PY) sizing/gmid.py --plots
+
+$(SEQ_VVP): rtl/sequencer.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ rtl/sequencer.sv
+
+sequencer: $(SEQ_VVP)  ## build/rtl/sequencer.vvp from rtl/sequencer.sv, for the offset bench's d_cosim
 
 layout: setup    ## build/gds/snesense_core.gds from layout/core.py, and doc/layout_core.png
 	$(PY) layout/core.py --png

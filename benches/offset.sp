@@ -1,16 +1,7 @@
 snesense offset: normal-mode offset and the test-mode readings through the buffers, one mismatch sample
-* The whole channel from power-up, 6 cycles of 500 ns with CLK high (phi1) from t = 0; the mode
-* bits change in mid-phi2 and are retimed on the next phi1 rise:
-*   cycle 0     start, normal mode: not read
-*   cycles 1-2  OFFSET (TM_OFS, BUF_EN) with +25 mV across the input, which TM_OFS must reject
-*   cycles 3-4  GAIN (TM_OFS, TM_INJ, BUF_EN), the same +25 mV
-*   cycle 5     NORMAL, inputs shorted at the bench
-* The tester discards the first cycle after a change, so OFFSET and GAIN are read at TOUTP - TOUTN
-* at the end of phi2 of cycles 2 and 4. NORMAL is read at OUTP - OUTN in cycle 5, the first cycle
-* after the change: on six mismatch samples at tt that reading was within 1.2 uV (input-referred)
-* of the one a cycle later, and a seventh cycle costs a sixth of the run.
 .param vincm=0.8
 .param tper=500n
+
 * supply on at t = 0 in 10 ns, every node from 0 V
 VDD vdd 0 PWL(0 0 10n {vdd})
 VREFSUP vrefsup 0 {vdd}
@@ -18,34 +9,79 @@ IREF vrefsup iref 10u
 RIREF vrefsup iref 10Meg
 VCMR vcmref_s 0 0.6
 RCMR vcmref_s vcmref 50
-* clock: 2 MHz, 1 ns edges, 100 Ohm
+
+* clock: 2 MHz, CLK high (phi1) from t = 0, 1 ns edges, 100 Ohm
 VCLK clk_s 0 PULSE({vdd} 0 {tper/2} 1n 1n {tper/2-1n} {tper})
 RCLK clk_s clk 100
+
+* tester: reset released at 100 ns, test request in mid-phi2 of cycle 0; 1 ns edges, 100 Ohm
+* RST_N starts high and falls at 1 ns: the Icarus shim starts every input at 0 with no event,
+* so a reset low from t = 0 would never reach the flops
+VRST rst_n_s 0 PWL(0 {vdd} 1n {vdd} 2n 0 100n 0 101n {vdd})
+RRST rst_n_s rst_n 100
+VREQ test_req_s 0 PWL(0 0 400n 0 401n {vdd})
+RREQ test_req_s test_req 100
+
 * input: +25 mV until mid-phi2 of cycle 4, then shorted; 50 Ohm a side
 VDIF vdif 0 PWL(0 25m {4*tper+400n} 25m {4*tper+405n} 0)
 BINP inp_s 0 V = {vincm} + 0.5*v(vdif)
 BINN inn_s 0 V = {vincm} - 0.5*v(vdif)
 RINP inp_s inp 50
 RINN inn_s inn 50
-* mode bits, 1 ns edges in mid-phi2, each through a kit buffer as from the sequencer's logic
-VTMO tm_ofs_s 0 PWL(0 0 {400n} 0 {401n} {vdd} {4*tper+400n} {vdd} {4*tper+401n} 0)
-VTMI tm_inj_s 0 PWL(0 0 {2*tper+400n} 0 {2*tper+401n} {vdd} {4*tper+400n} {vdd} {4*tper+401n} 0)
-VBEN buf_en_s 0 PWL(0 0 {400n} 0 {401n} {vdd} {4*tper+400n} {vdd} {4*tper+401n} 0)
+
+* sequencer (rtl/sequencer.sv) in Icarus, its ports in the module's order; CYCLES tied to 2:
+* cycle 0 idle, OFFSET 1-2, GAIN 3-4, NORMAL from 5
+* mode bits 0.3 ns after CLK (about a kit flop's clock to output), 1 ns edges, each through a kit buffer
+AIN [clk rst_n test_req] [clk_d rst_n_d test_req_d] bridge_in
+.model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+ALO lo_d tie_lo
+.model tie_lo d_pulldown
+AHI hi_d tie_hi
+.model tie_hi d_pullup
+ASEQ [clk_d rst_n_d test_req_d lo_d lo_d hi_d lo_d] [tm_ofs_d tm_inj_d buf_en_d ready_d step1_d step0_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=0.3n
+AOUT [tm_ofs_d tm_inj_d buf_en_d ready_d step1_d step0_d] [tm_ofs_s tm_inj_s buf_en_s ready step1 step0] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 XTMO tm_ofs tm_ofs_s vdd 0 sg13g2_buf_1
 XTMI tm_inj tm_inj_s vdd 0 sg13g2_buf_1
 XBEN buf_en buf_en_s vdd 0 sg13g2_buf_1
+
 * ADC sampling caps and tester loads
 XCADP outp 0 cap_cmim w=36.46u l=36.46u
 XCADN outn 0 cap_cmim w=36.46u l=36.46u
 CTSTP toutp 0 10p
 CTSTN toutn 0 10p
+
 .include cells/snesense.spice
 XDUT vdd 0 inp inn outp outn toutp toutn clk iref vcmref tm_ofs tm_inj buf_en snesense
+
 .control
 set num_threads=1
-save v(outp) v(outn) v(toutp) v(toutn)
+* the A devices would cut trtol to 1; keep the default of the channel's other benches
+set xtrtol=7
+save v(outp) v(outn) v(toutp) v(toutn) v(ready) v(step1) v(step0)
 tran 0.2n 3.01u 0 1n uic
-* readings 1 ns before CLK rises
+
+* the sequencer's STEP and READY at the readings
+let seq_step = 2*(v(step1) gt 0.6) + (v(step0) gt 0.6)
+let seq_ready = v(ready) gt 0.6
+let step_ofs = 0
+let step_gain = 0
+let step_norm = 0
+let ready_ofs = 0
+let ready_gain = 0
+meas tran step_ofs find seq_step at=1.499u
+meas tran ready_ofs find seq_ready at=1.499u
+meas tran step_gain find seq_step at=2.499u
+meas tran ready_gain find seq_ready at=2.499u
+meas tran step_norm find seq_step at=2.999u
+if ( step_ofs <> 1 | ready_ofs <> 1 | step_gain <> 2 | ready_gain <> 1 | step_norm <> 3 )
+  echo "offset bench: the sequencer is not in the step that a reading expects"
+  quit 1
+end
+
+* readings 1 ns before CLK rises; NORMAL is read in cycle 5, the first after the change: on six
+* mismatch samples at tt that reading was within 1.2 uV (input-referred) of the one a cycle later
 let tout_d = v(toutp)-v(toutn)
 let out_d = v(outp)-v(outn)
 let rd_ofs = 0
