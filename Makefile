@@ -17,7 +17,7 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs
 CROSS_BENCHES := loop buffer startup phases ota regloop switches
 SEQ_VVP := build/rtl/sequencer.vvp
 
-.PHONY: help setup run test pytest rules signoff sim gmid layout sequencer flow record crossings clean
+.PHONY: help setup run test pytest rules signoff sim gmid layout sequencer flow record datasheet crossings clean
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 17
@@ -69,6 +69,9 @@ record: setup    ## a 10^5-sample telemetry record through the model at tt: buil
 	@mkdir -p build/record
 	signoff sim $(CONFIG) model --corner tt --out build/record/sim | tee build/record/sim.log
 	$(PY) model/record.py build/record/sim/spec/model/tt/model.json --png doc/record.png | tee build/record/record.log
+
+datasheet: setup ## doc/datasheet.md and its curves from the reports of the last make test: make datasheet LABEL="the run"
+	$(PY) doc/datasheet.py --label "$(LABEL)"
 
 crossings: layout ## the short benches and the channel at the crossings CI leaves out; writes doc/crossings.md (not in CI)
 	@mkdir -p build/crossings

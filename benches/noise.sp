@@ -1,10 +1,7 @@
 snesense noise: input-referred noise, an estimate from .noise of each held phase
-* ngspice has no periodic noise analysis: each phase is held and its .noise integrated, so
-* vn_in_uv is an estimate.
-* phi1: the charge that S3 leaves on X, (Cs v_cs + Cf v_cf - Cp v_x)/Cs differential, is what phi2
-* carries to the output; Cs, Cf and Cp come from an ac run of the same held network.
-* phi2: the OTA's and switches' output noise that the ADC samples, referred to the input by 1/8;
-* X's dc path is opened above a few Hz, or its 10 MOhm would lift the noise gain below ~10 kHz.
+* an estimate: each phase held, its .noise integrated (no periodic noise analysis here)
+* phi1 probe: the charge S3 leaves on X, (Cs v_cs + Cf v_cf - Cp v_x)/Cs, differential
+* phi2: X's dc path opened above a few Hz, or its 10 MOhm lifts the noise gain at low frequency
 .param vincm=0.8
 .param phase=2
 .include benches/held.inc

@@ -15,8 +15,8 @@ VCLK clk_s 0 PULSE({vdd} 0 {tper/2} 1n 1n {tper/2-1n} {tper})
 RCLK clk_s clk 100
 
 * tester: reset released at 100 ns, test request in mid-phi2 of cycle 0; 1 ns edges, 100 Ohm
-* RST_N starts high and falls at 1 ns: the Icarus shim starts every input at 0 with no event,
-* so a reset low from t = 0 would never reach the flops
+* RST_N falls at 1 ns: the Icarus shim starts its inputs at 0 with no event, and a reset low
+* from t = 0 would not reach the flops
 VRST rst_n_s 0 PWL(0 {vdd} 1n {vdd} 2n 0 100n 0 101n {vdd})
 RRST rst_n_s rst_n 100
 VREQ test_req_s 0 PWL(0 0 400n 0 401n {vdd})
@@ -80,8 +80,8 @@ if ( step_ofs <> 1 | ready_ofs <> 1 | step_gain <> 2 | ready_gain <> 1 | step_no
   quit 1
 end
 
-* readings 1 ns before CLK rises; NORMAL is read in cycle 5, the first after the change: on six
-* mismatch samples at tt that reading was within 1.2 uV (input-referred) of the one a cycle later
+* readings 1 ns before CLK rises; NORMAL in cycle 5, the first after the change: within 1.2 uV
+* of the next cycle's on six mismatch samples at tt (offset bench with a seventh cycle)
 let tout_d = v(toutp)-v(toutn)
 let out_d = v(outp)-v(outn)
 let rd_ofs = 0

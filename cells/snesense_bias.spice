@@ -2,7 +2,7 @@
 .subckt snesense_bias VDD VSS IREF VBP VBPC VBN VBREF VCMI IBUF BUF_EN
 
 * reference diode
-* 10 uA at 4u/2u, the unit of every nmos mirror here and of the folding sinks (7:1)
+* 10 uA at 4u/2u, the unit of the nmos mirrors and of the folding sinks (7:1)
 XMN0 IREF IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 
 * vbp
@@ -45,7 +45,7 @@ XMP7 IBUF BUF_ENB ibuf_s VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMN6 IBUF IBUF VSS VSS sg13_lv_nmos w=2u l=8u ng=1
 XMN7 IBUF BUF_ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* decoupling, ~0.5 pF a line
+* decoupling, 0.5 pF (0.94 pF on VCMI)
 XCVBP VDD VBP cap_cmim w=18u l=18u
 XCVBN VBN VSS cap_cmim w=18u l=18u
 XCVBR VBREF VSS cap_cmim w=18u l=18u

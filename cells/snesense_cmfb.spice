@@ -11,7 +11,7 @@ XCRP crp_b crp_a cap_cmim w=11.5u l=11.5u
 XCRN crn_b crn_a cap_cmim w=11.5u l=11.5u
 
 * phi1: Cr between VCMREF and VBREF
-* minimum size for low injection on the cmfb node; ~10 kOhm x 200 fF = 2 ns against 250 ns
+* minimum length, small widths for low injection on the cmfb node; ~10 kOhm x 200 fF = 2 ns against 250 ns
 XSAP1 crp_a PH1 VCMREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XSAP2 crp_a PH1B VCMREF VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XSBP1 crp_b PH1 VBREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -86,7 +86,8 @@ Xd28 ph2d8 ph2d7 VDD VSS sg13g2_dlygate4sd3_1
 Xd29 ph2dly ph2d8 VDD VSS sg13g2_dlygate4sd3_1
 
 * mode retiming on phi1's rise, 9 stages late
-* the bits change >= 2.48 ns after phi1 rises (ff_cold) and >= 239 ns before PH1E falls (ss_cold);
+* the bits change >= 2.45 ns after phi1 rises (ff_cold) and >= 239 ns before PH1E falls (ss_hot,
+* phases);
 * the flops sample 5.2 ns (ff_cold) to 11.7 ns (ss_hot) after CLK rises, clear of a sequencer
 * bit that changes within 0.5 ns of the edge
 Xrofs tmofs ph1dly TM_OFS_IN rstn_hi VDD VSS sg13g2_dfrbpq_1

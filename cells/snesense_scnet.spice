@@ -41,7 +41,7 @@ XCFP1 xp cfp cap_cmim w=12.86u l=12.86u
 XCFP2 xp cfp cap_cmim w=12.86u l=12.86u
 XCFN1 xn cfn cap_cmim w=12.86u l=12.86u
 XCFN2 xn cfn cap_cmim w=12.86u l=12.86u
-* Cinj, 62.5 fF a side: 0.6 V steps give 150 mV differential at the input
+* Cinj, 62.5 fF a side: 0.6 V steps give 150 mV differential at the output
 XCIP xp injp cap_cmim w=6.40u l=6.40u
 XCIN xn injn cap_cmim w=6.40u l=6.40u
 * S1, bottom-plate sampling

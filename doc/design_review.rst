@@ -2,11 +2,12 @@ Design review
 =============
 
 Each case below came from a reading of the requirements with the plan (F1 to F9), with the
-revised plan (C1 to C3), or with the first cut as built (R1 to R5), and each was shown with a
-failing case. Severity is high where a binding row would have been missed, medium where a
+revised plan (C1 to C3), with the first cut as built (R1 to R5), or with the sequencer, its
+flow, the offset bench's d_cosim and the noise probe as built (S1 to S3, and M1 from the model
+bench), and each was shown with a failing case. Severity is high where a binding row would have been missed, medium where a
 figure or a check would have been wrong, and low for a stretch row. The runs named here are
 the rows of ``signoff run signoff/snesense.toml`` and ``signoff run signoff/snesense_core.toml``
-unless a line names another; their figures are in the README's results.
+unless a line names another; their figures are in the snesense datasheet, section Figures.
 
 .. list-table::
    :header-rows: 1
@@ -66,8 +67,10 @@ unless a line names another; their figures are in the README's results.
    * - F9
      - The model left out the MIM edge term and S2 in its time constant
      - medium
-     - Cs and Cf from identical 250 fF units; the model takes its terms from block benches
-     - row model_agreement, listed in signoff/pending until the model is built
+     - Cs and Cf from identical 250 fF units; the model takes the charge gain of the capacitor
+       netlist, A0 over the swing and the phi2 loop's crossover with S2 and S6, each simulated
+       at the same corner
+     - row model_agreement (benches/model.py, model/snesense_model.py)
    * - C1
      - Gain and settling were judged on the schematic core only; a few fF from an output to its
        own side's input adds to Cf
@@ -96,24 +99,54 @@ unless a line names another; their figures are in the README's results.
      - The model could not reach 0.2% from the loop bench's 100 kHz gain (0.87% against 0.16%)
      - medium
      - The ota bench prints A0 at zero output and the chords over +-100 and +-200 mV, and Cp and
-       the pair's Cgg from an operating point
-     - row ota_a0; the model's use of these figures comes with the model
+       the pair's Cgg from 1 MHz ac runs of the held phase
+     - row ota_a0; the model bench runs the same sweep (benches/model_ota.sp) and row
+       model_agreement
    * - R3
      - An analog configuration re-running the channel would add ~50 core-minutes to CI
      - medium
      - The core's layout key in the models configuration; one short row in the analog one; the
        layout fault is caught by LVS
-     - the clean-clone CI time in the README
+     - the clean-clone CI time (the README's section Sign-off)
    * - R4
      - The noise estimate weighs S3's reset noise by 1 + 1/64 instead of (Cs+Cf+Cp)/Cs: up to
        1.23x low
      - low
-     - Not fixed yet: it goes with the model, which compares its kT/C term with one probe of the
-       sampled charge
-     - the noise bench (stretch row); open
+     - One probe of the charge S3 leaves on X, (Cs v_cs + Cf v_cf - Cp v_x)/Cs differential,
+       with Cs and Cp from an ac run of the same network; the model's kT/C term printed beside it
+     - the noise bench (stretch row), vn_phi1_q_uv against vn_ktc_model_uv (measure/noise.py)
    * - R5
      - The regulated-cascode loops had no stability figure
      - medium
      - Step overshoot of each regulator, with limits calibrated against Middlebrook breaks of a
        schematic copy (20% on the OTA's and 12% on the bias replicas' read 60 to 64 deg)
      - rows regloop_ota and regloop_bias (benches/regloop.sp)
+   * - S1
+     - The noise probe reads 1.15x the kT/C of its own capacitances at tt (57.8 against 50.4 uV):
+       the kit's lv PMOS carries a thermal-noise factor of 1.85 (fnto), so a PMOS switch at
+       Vds = 0 reads 1.85x kT/C in power, and the switches' induced gate noise grows past 10 GHz
+     - low
+     - The probe stays the figure, as the higher estimate; the model's kT/C term is printed beside
+       it, and the stretch row is missed by either
+     - the noise bench (probe_over_ktc); doc/failures.md
+   * - S2
+     - The 10 MOhm dc path on X lifts the phi2 noise gain below ~10 kHz: 19.5% of the phi2 power
+       lay between 1 and 10 kHz
+     - low
+     - A noiseless 1 MH inductor in series with that path in the noise run: 41.2 -> 38.8 uV at tt
+     - the noise bench (vn_phi2_uv)
+   * - S3
+     - A TEST_REQ held high through reset starts a run, and a reset release that splits across a
+       CLK edge then left the sequencer idle for 13 cycles (Icarus, split release)
+     - medium
+     - RST_N rises only while TEST_REQ is low, a rule of the tester's interface: every register's
+       next value then equals its reset value, so the release is safe at any instant
+     - the sequencer bench's reset cases (tb/sequencer_tb.sv); the datasheet's sequencer section
+   * - M1
+     - The model bench judged its step while X's common mode still carried its power-up error:
+       8.0674 against 7.9860 at ss_cold, vincm 0.6 V (1.02 points)
+     - medium
+     - Step judged in cycles 10 and 11, and a run refused whose cycles 9 and 10 differ by more than
+       0.05% at the same input. The cause in the circuit, VCMI's source impedance, also gives a
+       1.24% error on the sample after a 30 mV input common-mode step at ss_cold: open
+     - row model_agreement; doc/failures.md

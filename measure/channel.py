@@ -15,7 +15,7 @@ import numpy as np
 
 GAIN_NOMINAL = 8.0          # V/V, Cs/Cf = 16 / 2 identical units: the channel's designed gain
 FS_V = 0.400                # V, full-scale differential output, p-p (+-25 mV in x 8)
-WARMUP_CYCLES = 4           # complete cycles of start: the SC CMFB takes a CM error down 3x a cycle
+WARMUP_CYCLES = 4           # complete cycles of start: the SC CMFB leaves a fifth of a CM error a cycle
 SAMPLE_OFFSET_S = 1e-9      # s, read 1 ns before a phase ends, clear of the next edge
 SETTLE_TOL = 1e-3           # settled: within 0.1% of the cycle's own final value
 JUDGE_MIN_V = 0.050         # V, judge settling only on steps >= 25% of the 0.2 V full-scale step
@@ -37,7 +37,7 @@ class MeasureError(Exception):
     """Input that cannot give a figure."""
 
 
-# ---------------------------------------------------------------- reading
+# reading
 
 def read_dat(path):
     """Columns of channel.dat by name: dict(time, clk, outp, outn, inp, inn, idd) of arrays."""
@@ -86,7 +86,7 @@ def vdiff(d):
     return d["outp"] - d["outn"]
 
 
-# ---------------------------------------------------------------- cycles
+# cycles
 
 def crossings(t, v, level):
     """Instants where v crosses level, linear between samples: (rising, falling) arrays."""
@@ -131,7 +131,7 @@ def vout_k(d, cyc):
     return at(d, "outp", t) - at(d, "outn", t)
 
 
-# ---------------------------------------------------------------- figures
+# figures
 
 def fs_error_pct(vin, vout):
     """Worst |e_k| / FS_V * 100, e_k = vout_k - 8 vin_k - mean(vout - 8 vin) (offset removed)."""
@@ -226,7 +226,7 @@ def figures(d):
     }
 
 
-# ---------------------------------------------------------------- plot
+# plot
 
 def plot(d, png, title):
     """Differential output and 8 x input against time; the read instants marked."""

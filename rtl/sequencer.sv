@@ -26,7 +26,6 @@ module sequencer (
 
   // a step lasts at least two cycles: the first after a change is discarded
   wire [3:0] ncyc_in = (cycles < 4'd2) ? 4'd2 : cycles;
-  // RST_N rises while TEST_REQ is low: every register then leaves reset at its own next value
   wire       start   = test_req & ~req_q;
   wire       last    = (count == ncyc - 4'd1);
 
@@ -44,6 +43,7 @@ module sequencer (
     endcase
   end
 
+  // rst_n rises while test_req is low: each register's next value is then its reset value
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state  <= IDLE;

@@ -163,7 +163,7 @@ def sweep(out=DEFAULT_OUT, limits=LIMITS):
     return paths
 
 
-# ---------------------------------------------------------------- lookup
+# lookup
 
 _CACHE = {}
 
@@ -234,7 +234,7 @@ def lookup(device, corner, l_um, gmid, vds=0.3, table_dir=DEFAULT_OUT):
     return {k: lo[k] + f * (hi[k] - lo[k]) for k in lo}
 
 
-# ---------------------------------------------------------------- summary and plots
+# summary and plots
 
 def summary(out=DEFAULT_OUT, limits=LIMITS):
     """Text table at GMID_SUMMARY for every device, corner, |Vds| and L."""

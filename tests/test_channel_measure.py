@@ -138,7 +138,7 @@ def used(lst):
     return np.array(lst[W:N])
 
 
-# ---------------------------------------------------------------- gain and error
+# gain and error
 
 def test_gain_recovered(tmp_path):
     fig = measure(make_dat(tmp_path / "c.dat", gain=7.90))
@@ -181,7 +181,7 @@ def test_fs_error_gain_error(tmp_path):
                                                 abs=1e-3)
 
 
-# ---------------------------------------------------------------- settling
+# settling
 
 def settle_exact(tau, delay):
     """First order from f_k + delay: where |v - v_final| = 1e-3 |v_final|, end at r - 1 ns."""
@@ -223,7 +223,7 @@ def test_swapped_clock_is_not_accepted(tmp_path):
     assert abs(fig["gain"] - 7.90) > 0.5
 
 
-# ---------------------------------------------------------------- output common mode
+# output common mode
 
 WARM_CM = [0.30, 0.90]      # warm-up: farther from 0.6 V than any judged cycle, not judged
 
@@ -239,7 +239,7 @@ def test_vocm_worst(tmp_path, cms, worst):
     assert fig["vocm"] == pytest.approx(worst, abs=1e-6)
 
 
-# ---------------------------------------------------------------- supply current
+# supply current
 
 def test_idd_known(tmp_path):
     """300 uA in phi1, 500 uA in phi2, 50% duty: 400 uA; the 5 mA warm-up is left out."""
@@ -247,7 +247,7 @@ def test_idd_known(tmp_path):
     assert fig["idd_ua"] == pytest.approx(400.0, abs=0.1)
 
 
-# ---------------------------------------------------------------- reading
+# reading
 
 def test_columns_by_name(tmp_path):
     a = measure(make_dat(tmp_path / "a.dat"))

@@ -17,8 +17,8 @@ core on, the core is its extraction unless a line says schematic.
   plan (row ota) and short of the 0.65% finite-gain budget.
 - Fix: each NMOS cascode is regulated by a one-transistor amplifier (a common-source NMOS on
   the folding node with a 5 uA PMOS load, cells/snesense_ota.spice). Open-loop A0 at tt,
-  output CM 0.6 V: 77.4 dB in a sizing deck with an ideal CM loop (a design aid, not kept in
-  the repository; the OTA bench of F4 is open). The regulator sets the
+  output CM 0.6 V: 77.4 dB in a sizing deck with an ideal CM loop, not kept; the ota bench
+  (benches/ota.sp, with the SC CMFB) now reads 79.6 dB at tt. The regulator sets the
   folding node at its own Vgs (~0.30 V at tt), so the plan's VBNC line has no use: the OTA
   and bias ports drop it (a change to the plan's port list).
 
@@ -123,10 +123,10 @@ core on, the core is its extraction unless a line says schematic.
   before each pair of cycles, readings in the second cycle of each mode: tm_gain 149.6 mV at tt.
 
 ### Noise, a stretch row (open)
-- Seen: 72 uV at tt, 82 uV at ff_hot (noise bench, an estimate), against 60 uV. The sampled
-  noise across Cs alone is 54 uV at tt (vn_phi1_cs_uv), as the plan foresaw at Cs = 4 pF.
-- Not attempted: the remedy (about 8 pF of Cs) costs settling and area, and the estimate itself
-  reads up to 1.23x low until the model's kT/C term replaces it.
+- Seen (first cut): 72 uV at tt, 82 uV at ff_hot (noise bench, an estimate), against 60 uV.
+  The sampled noise across Cs alone read 54 uV at tt, as the plan foresaw at Cs = 4 pF.
+- Not attempted: the remedy (about 8 pF of Cs) costs settling and area. The estimate's method
+  changed later (the section on the noise probe below).
 
 ## Corners, crossings and the drawn core
 
@@ -302,7 +302,7 @@ core on, the core is its extraction unless a line says schematic.
 - Seen: with an input minimum delay of 0 and 0.17 to 0.37 ns of clock-tree latency, 7 endpoints
   missed hold. Fix: a 0.1 ns hold margin; the flow inserted 6 hold buffers, and the fast corner
   closes at +0.110 ns.
-- Seen: the platform's KLayout deck (`make drc`, run once by hand) reports 15 items, all global
+- Seen: the platform's KLayout deck (`make drc`, run once outside the bench) reports 15 items, all global
   density rules marked on the whole 98 um block; no geometric error. A block this small can't
   meet chip-level fill density alone. Not part of route_violations and not in the script.
 
@@ -328,3 +328,11 @@ core on, the core is its extraction unless a line says schematic.
   ss_cold, vincm 0.6 V carries the tail of the power-up transient in its first judged cycles
   (-1.37 mV in cycle 5, -0.47 mV in cycle 6): its gain 8.009 against the settled 7.986. The
   remedy is a lower source impedance for VCMI (not yet simulated).
+- Attempt 1 (not adopted): a unity-gain five-transistor buffer (30 uA from VBP, PMOS pair at the
+  replica's density with bulk on source) copying the replica's level onto VCMI, in a copy of
+  the project. VCMI's source impedance fell from 36.4 to 3.3 kOhm at ss_cold (a bias-block bench
+  into 9.8 pF: 395 -> 34 ns). After the 30 mV common-mode step the samples read -1.171,
+  -0.024, -0.0005 mV (before: -2.446, -1.267, -0.650, -0.327, -0.158); the channel bench's gain
+  at ss_cold, vincm 0.6 V read 7.9827 (settled 7.986); supply 378 -> 410 uA at tt. Not adopted
+  here: the first sample's 1.17 mV is not explained, the buffer is a feedback amplifier with no
+  stability figure yet, and the phases, offset, loop, psrr and noise benches were not run on it.
