@@ -81,7 +81,8 @@ if ( step_ofs <> 1 | ready_ofs <> 1 | step_gain <> 2 | ready_gain <> 1 | step_no
 end
 
 * readings 1 ns before CLK rises; NORMAL in cycle 5, the first after the change: within 1.2 uV
-* of the next cycle's on six mismatch samples at tt (offset bench with a seventh cycle)
+* of the next cycle's on six mismatch samples at tt, 0.47 uV at ss_cold, 0.18 uV at ss_hot and
+* 0.02 uV at ff_hot (this bench with a seventh cycle)
 let tout_d = v(toutp)-v(toutn)
 let out_d = v(outp)-v(outn)
 let rd_ofs = 0
