@@ -167,6 +167,25 @@ def model_section(run):
     return lines
 
 
+NOISE_COLUMNS = ["vn_in_uv", "vn_phi2_uv", "vn_phi1_q_uv", "vn_ktc_model_uv", "probe_over_ktc"]
+
+
+def noise_section(run):
+    """The noise bench's parts and the model's kT/C term at each corner."""
+    folders = runs_of(run, "noise")
+    lines = ["| corner | " + " | ".join(NOISE_COLUMNS) + " |", "|---" * (len(NOISE_COLUMNS) + 1) + "|"]
+    for where in CORNERS:
+        if where not in folders:
+            raise FileNotFoundError(f"no noise run at {where}")
+        figs = printed(folders[where] / "run.log")
+        figs.update(printed(folders[where] / "post.log"))
+        missing = [n for n in NOISE_COLUMNS if n not in figs]
+        if missing:
+            raise ValueError(f"noise at {where}: no {' '.join(missing)}")
+        lines.append(f"| {where} | " + " | ".join(f"{figs[n]:.4g}" for n in NOISE_COLUMNS) + " |")
+    return lines
+
+
 def plot_loop(run, out):
     import matplotlib
     matplotlib.use("Agg")
@@ -279,7 +298,8 @@ def main(argv=None):
         "(measure/channel.py on the channel bench's transient).", "",
         "![loop gain at tt](loop_tt.png)", "",
         "Loop gain of the differential and common-mode loops, phi2 held, Middlebrook breaks at "
-        "the OTA outputs (loop bench, tt).", "",
+        "the OTA outputs (loop bench, tt); below ~10 kHz the held network's 10 MOhm dc paths roll the "
+        "gain off, so the dc gain comes from the ota bench.", "",
         "![offset histogram](offset_hist.png)", "",
         f"Input-referred offset over {n} mismatch samples at tt (offset bench): mean {mu:+.2f} mV, "
         f"sigma {sd:.2f} mV; red lines at mean +- 3 sigma, dashed at the +-4.5 mV limit.", "",
@@ -289,7 +309,8 @@ def main(argv=None):
 
     model = model_section(run)
     text = (ROOT / "doc" / "datasheet.in.md").read_text()
-    for key, lines in (("@figures", figures), ("@model", model), ("@curves", curves)):
+    noise = noise_section(run)
+    for key, lines in (("@figures", figures), ("@model", model), ("@noise", noise), ("@curves", curves)):
         if key not in text:
             raise ValueError(f"datasheet.in.md has no {key}")
         text = text.replace(key, "\n".join(lines))

@@ -140,6 +140,42 @@ fill cells on a 98.4 x 98.4 um block in 50 s on 2 cores.
 
 @model
 
+### Noise
+
+The noise row is an estimate: ngspice has no periodic noise analysis and its devices are silent
+in a transient, so the noise bench holds each phase and integrates .noise. The sampling phase
+is one probe of the charge that S3 leaves on X, (Cs v_cs + Cf v_cf - Cp v_x)/Cs differential
+(vn_phi1_q_uv), with Cs and Cp from an ac run of the same held network; the amplification
+phase's output noise, referred to the input by 1/8 (vn_phi2_uv), adds in power. Beside it the
+model's kT/C term at the same capacitances, sqrt(2 k T (Cs + Cf + Cp))/Cs (vn_ktc_model_uv).
+The probe reads 1.10 to 1.19 times the kT/C term: the kit's lv PMOS model carries a thermal-noise
+factor of 1.85, and the switches' induced gate noise adds above 10 GHz. From the run named under
+Figures:
+
+@noise
+
+### Long record
+
+`make record` runs the model bench at tt, then model/record.py: 10^5 samples (50 ms at 2 MS/s)
+of a shunt drop between 2 and 24 mV in load levels of random length (fixed seed), through the
+model with the block figures of that run, an OTA offset of 1.6 mV (about three times the
+ota_offset row's sigma), the model's kT/C noise on every sample, and the firmware's subtraction
+of the mean of 16 test-mode readings. From `make record` at commit ef9e383 (model bench at tt,
+model_agreement 0.0005 points):
+
+| figure | value |
+|---|---|
+| channel offset, input-referred | 1964.8 uV |
+| offset left after the subtraction | -6.8 uV |
+| reading minus drop: rms, largest, mean | 56.6, 251.9, -24.0 uV |
+| gain error at the record's levels (model) | -0.119 % |
+| kT/C noise a sample (model) | 50.4 uV rms |
+
+The rms error is the kT/C noise a sample with the gain error on the drop; the mean is the gain
+error on the record's mean drop with the offset left. No failure.
+
+![long record](record.png)
+
 ## Curves
 
 @curves

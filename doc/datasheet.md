@@ -208,6 +208,48 @@ The model bench (benches/model.py) simulates the blocks at each corner, feeds mo
 | ff_cold | 0.0003857 | 7.992 | 7.992 | 81.91 | 0.1008 | 7.999 | 414.1 | 11.64 | 0.001211 | 13.98 | 109 | 50.93 |
 | ff_hot | 0.0001306 | 7.981 | 7.982 | 73.37 | 0.1012 | 7.998 | 396.9 | 14.62 | 0.07947 | 11.06 | 98.51 | 59.41 |
 
+### Noise
+
+The noise row is an estimate: ngspice has no periodic noise analysis and its devices are silent
+in a transient, so the noise bench holds each phase and integrates .noise. The sampling phase
+is one probe of the charge that S3 leaves on X, (Cs v_cs + Cf v_cf - Cp v_x)/Cs differential
+(vn_phi1_q_uv), with Cs and Cp from an ac run of the same held network; the amplification
+phase's output noise, referred to the input by 1/8 (vn_phi2_uv), adds in power. Beside it the
+model's kT/C term at the same capacitances, sqrt(2 k T (Cs + Cf + Cp))/Cs (vn_ktc_model_uv).
+The probe reads 1.10 to 1.19 times the kT/C term: the kit's lv PMOS model carries a thermal-noise
+factor of 1.85, and the switches' induced gate noise adds above 10 GHz. From the run named under
+Figures:
+
+| corner | vn_in_uv | vn_phi2_uv | vn_phi1_q_uv | vn_ktc_model_uv | probe_over_ktc |
+|---|---|---|---|---|---|
+| tt | 69.65 | 38.81 | 57.83 | 50.36 | 1.148 |
+| ss_cold | 66.02 | 37.71 | 54.19 | 45.62 | 1.188 |
+| ss_hot | 75.21 | 42.2 | 62.25 | 53.31 | 1.168 |
+| ff_cold | 68.97 | 39.23 | 56.73 | 50.87 | 1.115 |
+| ff_hot | 80.55 | 47.36 | 65.16 | 59.35 | 1.098 |
+
+### Long record
+
+`make record` runs the model bench at tt, then model/record.py: 10^5 samples (50 ms at 2 MS/s)
+of a shunt drop between 2 and 24 mV in load levels of random length (fixed seed), through the
+model with the block figures of that run, an OTA offset of 1.6 mV (about three times the
+ota_offset row's sigma), the model's kT/C noise on every sample, and the firmware's subtraction
+of the mean of 16 test-mode readings. From `make record` at commit ef9e383 (model bench at tt,
+model_agreement 0.0005 points):
+
+| figure | value |
+|---|---|
+| channel offset, input-referred | 1964.8 uV |
+| offset left after the subtraction | -6.8 uV |
+| reading minus drop: rms, largest, mean | 56.6, 251.9, -24.0 uV |
+| gain error at the record's levels (model) | -0.119 % |
+| kT/C noise a sample (model) | 50.4 uV rms |
+
+The rms error is the kT/C noise a sample with the gain error on the drop; the mean is the gain
+error on the record's mean drop with the offset left. No failure.
+
+![long record](record.png)
+
 ## Curves
 
 All from `.ci/run` on a clean clone of commit bf47d93, drawn by doc/datasheet.py.
@@ -218,7 +260,7 @@ The channel at tt, vincm 0.6 V: differential output against 8 x input over the s
 
 ![loop gain at tt](loop_tt.png)
 
-Loop gain of the differential and common-mode loops, phi2 held, Middlebrook breaks at the OTA outputs (loop bench, tt).
+Loop gain of the differential and common-mode loops, phi2 held, Middlebrook breaks at the OTA outputs (loop bench, tt); below ~10 kHz the held network's 10 MOhm dc paths roll the gain off, so the dc gain comes from the ota bench.
 
 ![offset histogram](offset_hist.png)
 
