@@ -1,7 +1,7 @@
 # snesense: the index of what can be run. `make help` lists the targets.
 # Tools the project needs on PATH: ngspice (45), signoff (the project's sign-off), python3 (3.11),
 # iverilog and vvp (13), and OpenROAD-flow-scripts in $FLOW_HOME for the flow bench.
-# Python packages (requirements.txt) go into .venv, which every target makes first.
+# Python packages (requirements.txt) go into .venv, which the Python targets make first.
 
 SHELL  := bash
 .SHELLFLAGS := -eo pipefail -c
@@ -36,7 +36,7 @@ run: setup       ## the main job: the channel at tt on its default staircase; fi
 
 test: pytest rules signoff  ## all tests: the Python tests, the layout-rule script on the core, then signoff run on each configuration
 
-pytest: setup    ## the Python tests (measurement and layout-rule scripts)
+pytest: setup    ## the Python tests (measurement, model, layout-rule, flow, sequencer-bench and datasheet scripts)
 	$(PY) -m pytest -q tests
 
 rules: layout    ## LU.b and wide-metal spacing of the drawn core (layout/rules.py)

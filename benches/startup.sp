@@ -5,7 +5,6 @@ snesense startup: bias start on a supply ramp, with IREF before and after VDD
 .param tr0=0.5u
 .param trise=5u
 .param tiref_b=6.5u
-.param tstop=31u
 * supply ramps (the same source waveform for both supplies of both copies)
 VRAMP ramp 0 PWL(0 0 {tr0} 0 {tr0+trise} {vdd})
 EDDBA vddba 0 ramp 0 1
