@@ -13,13 +13,14 @@ first (bottom-plate sampling), and holds Cf apart from the OTA while it is reset
 offset reaches the input only through (Cs+Cf+Cp)/Cs. The OTA is a folded cascode with a PMOS
 input pair and regulated NMOS cascodes, with a switched-capacitor CMFB; a wide-swing cascode
 bias generator, a phase generator of kit standard cells and two Miller test buffers complete
-it. The OTA with its CMFB is drawn (layout/core.py) and every bench simulates its extraction.
+it. The OTA with its CMFB is drawn (layout/core.py), and the benches that hold it simulate its
+extraction.
 A Python model of the channel takes its parameters from block simulations at each corner, and a
 SystemVerilog sequencer runs the test mode; it acts on transistors in the offset bench and goes
 through the kit's stock OpenROAD flow.
 
-doc/datasheet.md is the reference: ports, modes, the sequencer's registers, every figure with
-its source and run, and the main curves.
+The snesense datasheet, in doc/, is the reference: ports, modes, the sequencer's registers,
+every figure with its source and run, and the main curves.
 
 ## Sign-off
 
@@ -30,8 +31,10 @@ extracted) and signoff/snesense_core.toml (kind analog: DRC, LVS and extraction 
 core, and one row on it). Its last line is the verdict, and only **SIGNOFF PASS** is signed off.
 
 The figures below and in the datasheet come from `.ci/run` on a clean clone of commit bf47d93
-(8 cores, empty HOME, 28 minutes with other work on the machine; the commits after it change
-comments and documents only). Both configurations print **SIGNOFF PASS**: 37 of 37 rows of
+(8 cores, empty HOME, 28 minutes with other work on the machine). The commits after it change
+comments, documents, the datasheet generator and its tests, and drop an unused parameter of the
+startup bench; `.ci/run` on a clean clone of 30fc9d4 printed the same verdicts and figures in 25
+minutes. Both configurations print **SIGNOFF PASS**: 37 of 37 rows of
 signoff/snesense.toml, with the three planted faults caught (S2's PMOS on the true phase by
 switch_s2, the VBPC triode device at its earlier width by ota_a0, TM_INJ one cycle early by
 sequencer_bench with 48 failed checks), and DRC, LVS (37 devices, 18 ports), extraction, core_a0
@@ -60,8 +63,8 @@ it, both input common modes.
 Wall time of a bench run within that run (eight runs side by side, one ngspice thread each):
 channel 310 to 366 s (10 runs), model 208 to 231 s (5), offset 99 to 200 s (35), phases 113 to
 126 s (10), the flow bench 50 s; the other benches take seconds. `make crossings` (outside
-CI) last ran at commit cb3dc79, before the model and the sequencer; its table is
-doc/crossings.md. Open, and judged by no row: the channel's response to a step of the input
+CI) last ran at commit cb3dc79, before the model and the sequencer; its table is the
+crossings table in doc/. Open, and judged by no row: the channel's response to a step of the input
 common mode (1.24% on the next sample at ss_cold), from VCMI's source impedance; the design
 failures document gives the runs and a first attempt.
 
