@@ -40,11 +40,9 @@ CTSTN toutn 0 10p
 
 XDUT vdd 0 inp inn outp outn toutp toutn clk iref vcmref tm_ofs tm_inj buf_en snesense
 
-* a power-up from 0 V (uic), as in the channel bench; cycles 1 to 9 are the start: the x
-* common mode, reset through vcmi's source impedance, keeps about half its error a cycle, and
-* s1 near threshold turns the current this leaves through it at the sampling instant into a
-* differential error in proportion to the input (ss_cold, vincm 0.6 V: +1.4% in cycle 4,
-* +0.03% in cycle 10)
+* a power-up from 0 V (uic), as in the channel bench; cycles 1 to 9 are the start: X's common
+* mode keeps about half its power-up error a cycle, which S1 turns into a gain error (+1.4% in
+* cycle 4, +0.03% in cycle 10 at ss_cold, vincm 0.6 V; this bench with saved nodes)
 .control
 save v(clk) v(outp) v(outn) v(inp) v(inn) i(vdd)
 tran 0.2n 6.01u 0 1n uic

@@ -14,7 +14,8 @@ Xclk2 clkt clkb VDD VSS sg13g2_inv_2
 Xp1s p1s clkb ph2dly VDD VSS sg13g2_nor2_2
 
 * early phi1 for S3
-* inv_4 into 60 fF, 0.15 ns edge (tt): S3's turn-off instant is set by the edge, not the load
+* inv_4 into 60 fF, 0.15 ns edge (tt, delay table): S3's turn-off instant is set by the edge,
+* not the load
 Xp1e1 p1e_b p1s VDD VSS sg13g2_inv_2
 Xp1e2 PH1E p1e_b VDD VSS sg13g2_inv_4
 Xp1eb PH1EB p1s VDD VSS sg13g2_inv_2
@@ -63,7 +64,7 @@ Xd19 ph1dly ph1d8 VDD VSS sg13g2_dlygate4sd3_1
 
 * phi2 start
 Xp2s p2s clkt ph1dly VDD VSS sg13g2_nor2_2
-* PH2, PH2B, 300 fF each
+* PH2, PH2B, 300 fF each; PH1 and PH2 edges 0.24 ns tt, 0.37 ns ss_hot (phases, edge_ns)
 Xph2b PH2B p2s VDD VSS sg13g2_inv_8
 Xph2p ph2_b p2s VDD VSS sg13g2_inv_2
 Xph2 PH2 ph2_b VDD VSS sg13g2_inv_8
@@ -88,7 +89,7 @@ Xd29 ph2dly ph2d8 VDD VSS sg13g2_dlygate4sd3_1
 * mode retiming on phi1's rise, 9 stages late
 * the bits change >= 2.45 ns after phi1 rises (ff_cold) and >= 239 ns before PH1E falls (ss_hot,
 * phases);
-* the flops sample 5.2 ns (ff_cold) to 11.7 ns (ss_hot) after CLK rises, clear of a sequencer
+* the flops sample 5.2 ns (ff_cold) to 11.7 ns (ss_hot) after CLK rises (phases), clear of a sequencer
 * bit that changes within 0.5 ns of the edge
 Xrofs tmofs ph1dly TM_OFS_IN rstn_hi VDD VSS sg13g2_dfrbpq_1
 Xrinj tminj ph1dly TM_INJ_IN rstn_hi VDD VSS sg13g2_dfrbpq_1

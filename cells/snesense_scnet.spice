@@ -84,7 +84,7 @@ XIJPL injp INJ VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XIJNHN injn INJ VCMREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XIJNHP injn INJB VCMREF VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XIJNL injn INJB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* estimated wire loads
+* estimated wire loads; 20 fF on the bottom plates, which run along 16 units
 XWXP xp VSS cparasitic c=10f
 XWXN xn VSS cparasitic c=10f
 XWBP bp VSS cparasitic c=20f

@@ -94,7 +94,8 @@ unless a line names another; their figures are in the snesense datasheet, sectio
      - medium
      - start_us printed only when every final current and line lies in its design window; the run
        goes 25 us past the 1.08 V instant
-     - row startup; a run with the IREF node tied to VSS printed no start_us (failures document)
+     - row startup; a run with the IREF node tied to VSS printed no start_us (Design failures and
+       attempts, section The startup row could not fail)
    * - R2
      - The model could not reach 0.2% from the loop bench's 100 kHz gain (0.87% against 0.16%)
      - medium
@@ -120,7 +121,8 @@ unless a line names another; their figures are in the snesense datasheet, sectio
      - medium
      - Step overshoot of each regulator, with limits calibrated against Middlebrook breaks of a
        schematic copy (20% on the OTA's and 12% on the bias replicas' read 60 to 64 deg)
-     - rows regloop_ota and regloop_bias (benches/regloop.sp)
+     - rows regloop_ota and regloop_bias (benches/regloop.sp); the calibration runs in Design
+       failures and attempts, section The regulator loops' figure
    * - S1
      - The noise probe reads 1.15x the kT/C of its own capacitances at tt (57.8 against 50.4 uV):
        the kit's lv PMOS carries a thermal-noise factor of 1.85 (fnto), so a PMOS switch at
@@ -128,7 +130,8 @@ unless a line names another; their figures are in the snesense datasheet, sectio
      - low
      - The probe stays the figure, as the higher estimate; the model's kT/C term is printed beside
        it, and the stretch row is missed by either
-     - the noise bench (probe_over_ktc); doc/failures.md
+     - the noise bench (probe_over_ktc, measure/noise.py); Design failures and attempts, section
+       The noise estimate: one probe of the sampled charge
    * - S2
      - The 10 MOhm dc path on X lifts the phi2 noise gain below ~10 kHz: 19.5% of the phi2 power
        lay between 1 and 10 kHz
@@ -149,4 +152,5 @@ unless a line names another; their figures are in the snesense datasheet, sectio
      - Step judged in cycles 10 and 11, and a run refused whose cycles 9 and 10 differ by more than
        0.05% at the same input. The cause in the circuit, VCMI's source impedance, also gives a
        1.24% error on the sample after a 30 mV input common-mode step at ss_cold: open
-     - row model_agreement; doc/failures.md
+     - row model_agreement (benches/model.py); the runs in Design failures and attempts, section
+       The model bench judged its step before the channel had settled

@@ -22,7 +22,7 @@ SEED = 20260101               # fixed: the record repeats
 DROP_IDLE_V = 2e-3            # shunt drop with the core idle
 DROP_PEAK_V = 24e-3           # shunt drop at the heaviest load, inside the +-25 mV input range
 LOAD_MEAN_SAMPLES = 400       # mean length of one load level (0.2 ms)
-VOS_OTA_V = 1.6e-3            # the die's OTA offset: about 3 x the ota_offset row's sigma (0.53 mV, tt)
+VOS_OTA_V = 1.6e-3            # the die's OTA offset: about 3 x the ota_offset row's sigma (0.53 mV, tt, CI run of bf47d93)
 TM_READINGS = 16              # test-mode readings averaged by the firmware
 
 

@@ -31,7 +31,7 @@ class Parameters:
     i_slew: float             # A, each output's current with the input pair fully steered
     temp_c: float             # C
     vos_ota: float = 0.0      # V, the OTA's own input offset
-    dq_inj: float = 0.0       # C, S3's charge on Xp minus that on Xn when it opens
+    dq_inj: float = 0.0       # C, S3's charge on Xp minus that on Xn when it opens; 0 on a symmetric netlist
 
     def check(self):
         for name in ("cs", "cf", "cp", "cout", "f_cross", "i_slew"):

@@ -3,6 +3,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -23,24 +25,15 @@ def edit(path, old, new):
     path.write_text(text.replace(old, new, 1))
 
 
-def test_rtl_that_does_not_compile_fails(tmp_path):
+@pytest.mark.parametrize("path, old, new", [
+    ("rtl/sequencer.sv", "endmodule", ""),
+    ("tb/sequencer_reset_tb.sv", '$display("reset_unknowns = %0d", unknowns);', ""),
+    ("tb/sequencer_tb.sv", "    $finish;\n", "    wait (0);\n"),
+], ids=["rtl that does not compile", "a bench that prints no figure", "a bench that hangs"])
+def test_broken_bench_fails(tmp_path, path, old, new):
     root = copy_project(tmp_path)
-    edit(root / "rtl/sequencer.sv", "endmodule", "")
+    edit(root / path, old, new)
     done = run_bench(root)
     assert done.returncode != 0
-    assert "failures =" not in done.stdout
-
-
-def test_bench_that_prints_no_figure_fails(tmp_path):
-    root = copy_project(tmp_path)
-    edit(root / "tb/sequencer_reset_tb.sv", '$display("reset_unknowns = %0d", unknowns);', "")
-    done = run_bench(root)
-    assert done.returncode != 0
-
-
-def test_bench_that_hangs_fails(tmp_path):
-    root = copy_project(tmp_path)
-    edit(root / "tb/sequencer_tb.sv", "    $finish;\n", "    wait (0);\n")
-    done = run_bench(root)
-    assert done.returncode != 0
-    assert "failures =" not in done.stdout
+    if path != "tb/sequencer_reset_tb.sv":
+        assert "failures =" not in done.stdout

@@ -22,7 +22,7 @@ The OTA is a folded cascode with a PMOS input pair (its common mode held low by 
 NMOS folding sinks split in a fixed half and a CMFB half, regulated NMOS cascodes (the lv NMOS
 gives gm ro of only 20 to 35) and PMOS cascode loads; its load compensates it. A
 switched-capacitor CMFB (Cc 50 fF, Cr 200 fF) compares the output CM with VCMREF. The bias
-generator makes every line from the 10 uA reference by mirrors of one diode, with no
+generator derives every line from the 10 uA reference through mirrors, with no
 self-biased loop; VCMI is VDD less I R (an rppd) less a pair replica's Vsg, so the tail's Vsd
 is I R at any supply. The phase generator is made of kit standard cells and retimes the mode
 bits on phi1's rise. The test buffers are two-stage Miller amplifiers with Rz near 1/gm2,
@@ -87,8 +87,9 @@ the reading of the first cycle after a change is discarded.
 Each phase starts only after the other phase's last output has fallen and run through nine
 dlygate4sd3 stages; S3's drive (PH1E) leads S1's by eight stages. The mode bits are retimed by
 flops on phi1's rise, delayed by the same nine stages, so they change at least 2 ns after phi1
-rises and well before PH1E falls. Stage delays the chains were counted from (ngspice, each cell
-into one inv_1 or its load, 50% points, ns):
+rises and well before PH1E falls (phases bench: 2.45 ns at ff_cold, 239 ns at ss_hot). The
+delay table the chains were counted from (ngspice runs of each cell alone into one inv_1 or its
+load, 50% points, ns; the decks of those runs are not kept):
 
 | cell | tt 1.20 V 27 C | ss 1.08 V 0 C | ss 1.08 V 100 C | ff 1.32 V 0 C | ff 1.32 V 100 C |
 |---|---|---|---|---|---|
@@ -101,7 +102,7 @@ into one inv_1 or its load, 50% points, ns):
 rtl/sequencer.sv runs the test mode for the tester: OFFSET, GAIN, then NORMAL, each for a
 programmable number of cycles, and READY on every cycle whose reading the tester may take. Every
 register is clocked on CLK's rising edge, the start of phi1; the phase generator retimes the
-mode bits 5.2 ns (ff_cold) to 11.7 ns (ss_hot) after that edge, so a step set on the edge that
+mode bits 5.2 ns (ff_cold) to 11.7 ns (ss_hot) after that edge (phases bench), so a step set on the edge that
 starts a cycle is in force in that cycle, and READY and STEP describe that cycle's reading,
 taken at the end of its phi2. The first cycle of each step is discarded.
 

@@ -292,6 +292,30 @@ core on, the core is its extraction unless a line says schematic.
   noise run: 41.2 -> 38.8 uV at tt.
 - Still missed (stretch): 69.6 uV at tt, 80.6 uV at ff_hot (noise bench) against 60 uV.
 
+### Sequencer and its benches
+- Seen: Icarus 13's $isunknown returned 1 on a concatenation of known bits: 129 false failures
+  of the sequencer bench. Fix: the bench tests (^{...}) !== 1'bx.
+- Seen: the tester task and the sampler of the bench woke on the same read event, and some
+  counts came out one short. Fix: the tester's waits return 0.1 ns after the read.
+- Seen: in the offset bench the sequencer's flops never left X: the Icarus shim of d_cosim
+  starts every input at 0 with no event, so a RST_N low from t = 0 gave no falling edge. Fix:
+  RST_N starts high, falls at 1 ns and rises at 100 ns; no X reaches the mode bits.
+- Seen: the XSPICE devices cut ngspice's trtol to 1: 5 min 15 s a run against 2 min 20 s.
+  Fix: `set xtrtol=7`, the other benches' default; the figures agreed with the PWL version
+  within nV on 30 samples at tt (offset bench, `--samples 30`).
+- Seen (design review S3): with TEST_REQ high through reset, a release of RST_N that splits
+  across a CLK edge left the sequencer idle for 13 cycles (Icarus, split release). Tried:
+  req_q reset to 1, which made a request held through reset wait for a new edge, but then the
+  offset bench could not start OFFSET on its first CLK edge. Fix: RST_N rises only while
+  TEST_REQ is low, a rule of the interface; each register's next value then equals its reset
+  value, and the bench's reset cases follow the rule.
+
+### The house-style rewrite left a planted fault stale
+- Seen: after the cells' comments were rewritten, tests/faults/s2_pmos_on_true_phase.patch no
+  longer applied (its context lines were old comments). Fix: the patch made again against the
+  rewritten cell; the faults check caught all three planted circuit and logic faults in the
+  clean-clone runs of bf47d93, 30fc9d4 and bb59cb8.
+
 ### Flow
 - Seen: check_setup warned that rst_n had no input delay. Cause: rst_n is asynchronous and
   bounded by set_max_delay. Fix: the sign-off STA lists every check_setup flag except that
