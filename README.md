@@ -32,8 +32,8 @@ core, and one row on it). Its last line is the verdict, and only **SIGNOFF PASS*
 
 The figures below and in the datasheet come from `.ci/run` on a clean clone of commit bf47d93
 (8 cores, empty HOME, 28 minutes with other work on the machine). The commits after it change
-comments, documents, the datasheet generator and its tests, and drop an unused parameter of the
-startup bench; `.ci/run` on a clean clone of 30fc9d4 printed the same verdicts and figures in 25
+comments, documents, the datasheet generator, tests and the context lines of a planted fault,
+and drop an unused parameter of the startup bench; `.ci/run` on a clean clone of 30fc9d4 printed the same verdicts and figures in 25
 minutes. Both configurations print **SIGNOFF PASS**: 37 of 37 rows of
 signoff/snesense.toml, with the three planted faults caught (S2's PMOS on the true phase by
 switch_s2, the VBPC triode device at its earlier width by ota_a0, TM_INJ one cycle early by
