@@ -6,13 +6,14 @@
 * 10 uA at 4u/2u, the unit of the nmos mirrors and of the folding sinks (7:1)
 XMN0 IREF IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 
-* vbp
+* vbp: 10 uA at 1 uA/um, L 1.5 um, the density of the ota's VBP devices
 XMN1 VBP IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 XMP0 VBP VBP VDD VDD sg13_lv_pmos w=10u l=1.5u ng=1
 
 * vbn and vbref: sink units held at the folding node's voltage
 * each unit's drain is held by a cascode and a replica of the ota's regulator, so VBREF is
 * the gate voltage the cmfb half of the sinks runs at; own pmos mirrors keep kicks off IREF
+* cascodes at the ota's 2 uA/um and L 1 um, regulators and their loads as the ota's (4u/1u, 5 uA)
 XMP1 VBN VBP VDD VDD sg13_lv_pmos w=10u l=1.5u ng=1
 XMN2C VBN vbn_g vbn_d VSS sg13_lv_nmos w=5u l=1u ng=1
 XMN2 vbn_d VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1
@@ -25,14 +26,14 @@ XMA3 vbr_g vbr_d VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 XML3 vbr_g VBP VDD VDD sg13_lv_pmos w=5u l=1.5u ng=1
 
 * vbpc: wide-swing stack
-* 2 um, not 1.5 um: the ota's sources keep less Vsd and the cascodes more at ss_hot (ota
+* W 2 um, not 1.5 um: the ota's sources keep less Vsd and the cascodes more at ss_hot (ota
 * bench at ss_hot: A0 66.7 dB, 63.0 dB at 1.5 um)
 XMP3 vbpc_s VBPC VDD VDD sg13_lv_pmos w=2u l=1.5u ng=1
-* replica of the ota's pmos cascode at its 0.67 uA/um
+* replica of the ota's pmos cascode at its 0.67 uA/um and L 0.5 um
 XMP4 VBPC VBPC vbpc_s VDD sg13_lv_pmos w=15u l=0.5u ng=3
 XMN4 VBPC IREF VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 
-* vcmi: I*R below VDD, then a replica of one pair device
+* vcmi: I*R below VDD, then a replica of one pair device at its 0.625 uA/um and L 0.3 um
 * the tail's Vsd is then I*R at any VDD, and VCMI follows VDD (0.25 V ss_cold to 0.66 V ff_hot,
 * headroom bench)
 * rppd, 35 kOhm: rhigh's bcs corners left the tail 39 mV above its vdss; rppd >= 84 mV at every

@@ -19,7 +19,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# tracks on the cells' 0.48 x 0.42 um grid, which the platform's tracks miss
+# tracks on the cells' 0.48 x 0.42 um grid, which the platform's tracks miss; global routing
+# holds back 30% of each layer's capacity beside them (the platform's fastroute: 5%)
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 

@@ -68,3 +68,18 @@ def test_printed_figures(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Circuit: x\noffset_mv = 0.4706\nnote = abc\ntm_gain_mv = -1.5e+02\n")
     assert datasheet.printed(log) == {"offset_mv": 0.4706, "tm_gain_mv": -150.0}
+
+
+@pytest.mark.parametrize("rows", [
+    "settling,ss_cold vincm=0.6,157.46,ns,layout\nsettling,tt vincm=0.6,98.2,ns,layout\n",
+    "settling,tt vincm=0.6,98.2,ns,layout\nsettling,ss_cold vincm=0.6,157.46,ns,layout\n",
+])
+def test_worst_settling_in_either_order(tmp_path, rows):
+    run = write_run(tmp_path, values="row,where,value,unit,netlist\n" + rows)
+    assert datasheet.worst_settling(run)[:2] == ("ss_cold vincm=0.6", 157.46)
+
+
+def test_worst_settling_missing_fails(tmp_path):
+    run = write_run(tmp_path, values="row,where,value,unit,netlist\ngain,tt,7.99,V/V,layout\n")
+    with pytest.raises(ValueError):
+        datasheet.worst_settling(run)

@@ -30,11 +30,12 @@ and the project's own, on transistor benches, the model and the logic, with the 
 extracted) and signoff/snesense_core.toml (kind analog: DRC, LVS and extraction of the drawn
 core, and one row on it). Its last line is the verdict, and only **SIGNOFF PASS** is signed off.
 
-The figures below and in the datasheet come from `.ci/run` on a clean clone of commit bf47d93
-(8 cores, empty HOME, 28 minutes with other work on the machine). The commits after it change
-comments, documents, the datasheet generator, tests and the context lines of a planted fault,
-and drop an unused parameter of the startup bench; `.ci/run` on a clean clone of 30fc9d4 printed the same verdicts and figures in 25
-minutes. Both configurations print **SIGNOFF PASS**: 37 of 37 rows of
+The figures below come from `.ci/run` on a clean clone of commit bf47d93 (8 cores, empty HOME,
+28 minutes with other work on the machine). The commits after it change comments, documents,
+the datasheet generator, tests and the context lines of planted faults, and drop an unused
+parameter of the startup bench; `.ci/run` on clean clones of 30fc9d4 (25 minutes) and 3e8237f
+(24 minutes) printed the same verdicts and figures, and the datasheet is made from the run of
+3e8237f. Both configurations print **SIGNOFF PASS**: 37 of 37 rows of
 signoff/snesense.toml, with the three planted faults caught (S2's PMOS on the true phase by
 switch_s2, the VBPC triode device at its earlier width by ota_a0, TM_INJ one cycle early by
 sequencer_bench with 48 failed checks), and DRC, LVS (37 devices, 18 ports), extraction, core_a0

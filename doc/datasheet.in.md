@@ -132,8 +132,9 @@ cycle 2 and GAIN at the end of cycle 4, as the offset bench does on transistors 
 sequencer in the run (d_cosim with Icarus). The flow bench (flow/run.sh) takes it through the
 kit's stock OpenROAD flow at 2 MHz, repairing at the slow and fast Liberty corners, then times
 the routed block with each corner loaded alone, a 5% derate and the flow's own extraction. In
-the run named under Figures it placed 85 cells (14 flops, 6 hold buffers among them) and 673
-fill cells on a 98.4 x 98.4 um block in 50 s on 2 cores.
+the run named under Figures the flow took 46 s on 2 cores. `make flow` at commit 3e8237f, the
+same sources, printed the same slacks and drew the picture below: 85 cells (14 flops, 6 hold
+buffers among them) and 673 fill cells on a 98.4 x 98.4 um block (its final report).
 
 ![the routed sequencer](sequencer_layout.png)
 
@@ -186,6 +187,7 @@ error on the record's mean drop with the offset left. No failure.
 The core (the OTA with its CMFB) is drawn by layout/core.py with the kit's device PCells and
 gdstk: a common-centroid PMOS input pair with dummies, interdigitated NMOS sinks and PMOS
 sources, mirrored halves, the CMFB capacitors as matched units, and every port labelled on
-metal. `make layout` writes build/gds/snesense_core.gds and doc/layout_core.png.
+metal. `make layout` writes build/gds/snesense_core.gds and doc/layout_core.png; the picture
+below is from `make layout` at commit 3e8237f, a 69.1 x 94.0 um cell.
 
 ![the drawn core](layout_core.png)

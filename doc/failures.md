@@ -314,7 +314,10 @@ core on, the core is its extraction unless a line says schematic.
 - Seen: after the cells' comments were rewritten, tests/faults/s2_pmos_on_true_phase.patch no
   longer applied (its context lines were old comments). Fix: the patch made again against the
   rewritten cell; the faults check caught all three planted circuit and logic faults in the
-  clean-clone runs of bf47d93, 30fc9d4 and bb59cb8.
+  clean-clone runs of bf47d93, 30fc9d4, bb59cb8 and 3e8237f.
+- Seen again: completing the bias cell's size comments moved the context of
+  tests/faults/vbpc_triode_narrow.patch; `git apply --check` on every patch before the
+  commit found it, and the patch was made again against the cell.
 
 ### Flow
 - Seen: check_setup warned that rst_n had no input delay. Cause: rst_n is asynchronous and
