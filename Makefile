@@ -15,9 +15,8 @@ RUNDIR := build/signoff/snesense.sim.channel/spec/channel
 CROSS  := crossings/snesense_crossings.toml
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs
 CROSS_BENCHES := loop buffer startup phases ota regloop switches
-SEQ_VVP := build/rtl/sequencer.vvp
 
-.PHONY: help setup run test pytest rules signoff sim gmid layout sequencer flow record datasheet crossings clean
+.PHONY: help setup run test pytest rules signoff sim gmid layout flow record datasheet crossings corners clean
 
 help:            ## this list
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 17
@@ -42,21 +41,15 @@ pytest: setup    ## the Python tests (measurement, model, layout-rule, flow, seq
 rules: layout    ## LU.b and wide-metal spacing of the drawn core (layout/rules.py)
 	$(PY) layout/rules.py build/gds/snesense_core.gds --cell snesense_core
 
-signoff: layout sequencer  ## signoff run on every configuration in signoff/ (its last line is the verdict)
+signoff: layout  ## signoff run on every configuration in signoff/ (its last line is the verdict)
 	@set -e; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c -v"; signoff run $$c -v; done
 
-sim: setup sequencer  ## one bench at one corner while designing: make sim BENCH=loop CORNER=tt
+sim: setup      ## one bench at one corner while designing: make sim BENCH=loop CORNER=tt
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 gmid: setup      ## gm/ID tables of sg13_lv_nmos/pmos at the five corners (build/gmid) and doc/gmid_*.png
 	$(PY) sizing/gmid.py --plots
-
-$(SEQ_VVP): rtl/sequencer.sv
-	@mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -o $@ rtl/sequencer.sv
-
-sequencer: $(SEQ_VVP)  ## build/rtl/sequencer.vvp from rtl/sequencer.sv, for the offset bench's d_cosim
 
 layout: setup    ## build/gds/snesense_core.gds from layout/core.py, and doc/layout_core.png
 	$(PY) layout/core.py --png
@@ -82,6 +75,12 @@ crossings: layout ## the short benches and the channel at the crossings CI leave
 	signoff sim $(CROSS) channel --corner $(CROSSINGS) --at vincm=0.6 -j 6 --out build/crossings/channel \
 	  | tee build/crossings/channel.log
 	$(PY) crossings/table.py
+
+corners: layout  ## the project rows that CI runs at fewer corners, at all five; writes doc/corners.md (not in CI)
+	@mkdir -p build/corners
+	signoff sim $(CONFIG) steps --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 8 --out build/corners/steps \
+	  | tee build/corners/steps.log
+	$(PY) doc/corners.py
 
 clean:           ## remove build/
 	rm -rf build

@@ -39,7 +39,7 @@ ALO lo_d tie_lo
 AHI hi_d tie_hi
 .model tie_hi d_pullup
 ASEQ [clk_d rst_n_d test_req_d lo_d lo_d hi_d lo_d] [tm_ofs_d tm_inj_d buf_en_d ready_d step1_d step0_d] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=0.3n
+.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"] delay=0.3n
 AOUT [tm_ofs_d tm_inj_d buf_en_d ready_d step1_d step0_d] [tm_ofs_s tm_inj_s buf_en_s ready step1 step0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 XTMO tm_ofs tm_ofs_s vdd 0 sg13g2_buf_1
@@ -57,6 +57,18 @@ XDUT vdd 0 inp inn outp outn toutp toutn clk iref vcmref tm_ofs tm_inj buf_en sn
 
 .control
 set num_threads=1
+
+* compile rtl/sequencer.sv into the run folder, so that each run simulates the current rtl;
+* d_cosim loads the file as the transient starts and hangs on a missing one, so the run stops
+* here unless the compile wrote it
+let seq_compiled = 0
+shell 'rm -f sequencer.vvp sequencer_compiled && touch sequencer_compiled && iverilog -g2012 -Wall -o sequencer.vvp $ROOT/rtl/sequencer.sv && echo \*ng_script > sequencer_compiled && echo let seq_compiled = 1 >> sequencer_compiled'
+source sequencer_compiled
+if seq_compiled = 0
+  echo "offset bench: rtl/sequencer.sv did not compile (iverilog's messages are above)"
+  quit 1
+end
+
 * the A devices would cut trtol to 1; keep the default of the channel's other benches
 set xtrtol=7
 save v(outp) v(outn) v(toutp) v(toutn) v(ready) v(step1) v(step0)

@@ -37,11 +37,22 @@ def load_parameters(path):
         raise RecordError(f"{path}: no such file")
     try:
         data = json.loads(path.read_text())
-        chords = {float(k): float(v) for k, v in data["a0_chords"].items()}
-        fields = dict(data["parameters"])
-        fields["a0_chords"] = chords
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise RecordError(f"{path}: not JSON ({e})") from None
+    for key in ("parameters", "a0_chords"):
+        if not isinstance(data, dict) or not isinstance(data.get(key), dict):
+            raise RecordError(f"{path}: not a model bench's model.json (no {key} map)")
+    chords = {}
+    for vout, a in data["a0_chords"].items():
+        try:
+            chords[float(vout)] = a
+        except ValueError:
+            raise RecordError(f"{path}: a0_chords {vout!r}: not an output voltage") from None
+    fields = dict(data["parameters"])
+    fields["a0_chords"] = chords
+    try:
         p = model.Parameters(**fields)
-    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as e:
+    except TypeError as e:
         raise RecordError(f"{path}: not a model bench's model.json ({e})") from None
     try:
         return p.check(), data.get("corner", "")

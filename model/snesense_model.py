@@ -1,7 +1,8 @@
 """The channel's settled gain, offset, settling and sampled noise, from block figures at one corner."""
 
 import math
-from dataclasses import dataclass
+import numbers
+from dataclasses import dataclass, fields
 
 import numpy as np
 
@@ -30,10 +31,14 @@ class Parameters:
     r_s6: float               # Ohm, S6 on-resistance
     i_slew: float             # A, each output's current with the input pair fully steered
     temp_c: float             # C
-    vos_ota: float = 0.0      # V, the OTA's own input offset
+    vos_ota: float = 0.0      # V, the OTA's own offset: V(Xn) - V(Xp) at zero output (model_ota.sp)
     dq_inj: float = 0.0       # C, S3's charge on Xp minus that on Xn when it opens; 0 on a symmetric netlist
 
     def check(self):
+        for f in fields(self):
+            value = getattr(self, f.name)
+            if f.name != "a0_chords" and not is_number(value):
+                raise ModelError(f"{f.name} = {value!r}: not a number")
         for name in ("cs", "cf", "cp", "cout", "f_cross", "i_slew"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0.0):
@@ -42,14 +47,28 @@ class Parameters:
             value = getattr(self, name)
             if not (math.isfinite(value) and value >= 0.0):
                 raise ModelError(f"{name} = {value}: must be finite and not negative")
+        for name in ("vos_ota", "dq_inj"):
+            if not math.isfinite(getattr(self, name)):
+                raise ModelError(f"{name} = {getattr(self, name)}: must be finite")
         if not math.isfinite(self.temp_c) or self.temp_c <= -KELVIN_OFFSET:
             raise ModelError(f"temp_c = {self.temp_c}: not a temperature")
-        if 0.0 not in self.a0_chords or len(self.a0_chords) < 3:
-            raise ModelError("a0_chords needs the gain at 0 V and chords on both sides")
+        if not isinstance(self.a0_chords, dict):
+            raise ModelError(f"a0_chords = {self.a0_chords!r}: not a map of output (V) to gain")
         for vout, a in self.a0_chords.items():
+            if not (is_number(vout) and is_number(a)):
+                raise ModelError(f"a0_chords {vout!r}: {a!r}: not a number")
             if not (math.isfinite(vout) and math.isfinite(a) and a > 1.0):
                 raise ModelError(f"a0 at {vout} V = {a}: must be finite and above 1")
+        points = sorted(self.a0_chords)
+        if 0.0 not in self.a0_chords or points[0] >= 0.0 or points[-1] <= 0.0:
+            raise ModelError(f"a0_chords at {', '.join(f'{v:g}' for v in points)} V: needs the "
+                             "gain at 0 V and chords on both sides")
         return self
+
+
+def is_number(value):
+    """A real number, not a string or a flag."""
+    return isinstance(value, numbers.Real) and not isinstance(value, bool)
 
 
 # settled gain
@@ -176,8 +195,12 @@ def gain_error_pct(p, vin):
 
 
 def offset(p):
-    """Input-referred offset (V): vos_ota (Cs + Cf + Cp) / Cs + dq_inj / Cs."""
-    return p.vos_ota * c_total(p) / p.cs + p.dq_inj / p.cs
+    """Input-referred offset (V), vos of vout = 8 (vin + vos): -(vos_ota Ctot + dq_inj) / Cs.
+
+    Charge at X, Xp minus Xn, phi1 to phi2: -Cs vin + dq_inj = Ctot (Xp - Xn) - Cf vout, and the
+    OTA holds Xp - Xn = -vos_ota - vout / A.
+    """
+    return -(p.vos_ota * c_total(p) + p.dq_inj) / p.cs
 
 
 def ktc_rms(cs, cf, cp, temp_c):

@@ -3,6 +3,7 @@
 import importlib.util
 import json
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -132,7 +133,23 @@ def test_offset_by_hand():
     p = params(vos_ota=case["vos_ota"], dq_inj=case["dq_inj"])
     assert model.offset(p) == pytest.approx(case["offset"], rel=1e-9)
     q = params(vos_ota=-case["vos_ota"], dq_inj=case["dq_inj"])
-    assert model.offset(q) == pytest.approx(-0.25e-3, rel=1e-9)
+    assert model.offset(q) == pytest.approx(0.25e-3, rel=1e-9)
+    assert model.offset(params(vos_ota=case["vos_ota"])) == pytest.approx(
+        case["offset_vos_only"], rel=1e-9)
+    assert model.offset(params(dq_inj=case["dq_inj"])) == pytest.approx(
+        case["offset_dq_only"], rel=1e-9)
+    assert model.offset(params()) == 0.0
+
+
+@pytest.mark.parametrize("vos_ota, dq_inj", [(1e-3, 0.0), (-2e-3, 0.0), (0.0, 4e-15),
+                                             (1e-3, -3e-15)])
+def test_offset_nulls_the_charge_equation(vos_ota, dq_inj):
+    # vout = 8 (vin + vos) is zero at vin = -vos: Cs vin = Cf 0 + Ctot (0 / A + vos_ota) + dq_inj
+    p = params(vos_ota=vos_ota, dq_inj=dq_inj)
+    vin = -model.offset(p)
+    residual = p.cs * vin - model.c_total(p) * vos_ota - dq_inj
+    assert abs(residual) < 1e-27
+    assert abs(vin) > 1e-4
 
 
 # bad parameters
@@ -333,7 +350,7 @@ def test_record_subtracts_the_offset(tmp_path):
     p = params(a0_chords={v: 1e9 for v in (0.0, 0.1, -0.1, 0.2, -0.2)})
     vin, reading, residual, estimate, vos = record.record(p, 20000)
     sigma = model.noise_rms(p)
-    assert vos == pytest.approx(record.VOS_OTA_V * 5 / 4, rel=1e-9)
+    assert vos == pytest.approx(-record.VOS_OTA_V * 5 / 4, rel=1e-9)
     assert abs(estimate - vos) < 5 * sigma / math.sqrt(record.TM_READINGS)
     assert abs(np.mean(residual) - (vos - estimate)) < 5 * sigma / math.sqrt(len(vin))
     assert np.std(residual) == pytest.approx(sigma, rel=0.05)
@@ -376,3 +393,61 @@ def test_record_bad_values_fail(tmp_path):
     with pytest.raises(record.RecordError):
         record.load_parameters(path)
     assert record.main([str(tmp_path / "missing.json")]) == 1
+
+
+@pytest.mark.parametrize("where, key, value", [
+    ("parameters", "cs", "4e-12"), ("parameters", "cf", None), ("parameters", "temp_c", True),
+    ("parameters", "vos_ota", "1e-3"), ("parameters", "dq_inj", float("nan")),
+    ("a0_chords", "0.1", "2000"), ("a0_chords", "x", 1000.0),
+])
+def test_record_bad_entry_is_a_clean_error(tmp_path, capsys, where, key, value):
+    path = tmp_path / "model.json"
+    write_model_json(path, params())
+    data = json.loads(path.read_text())
+    data[where][key] = value
+    path.write_text(json.dumps(data))
+    with pytest.raises(record.RecordError, match=key):
+        record.load_parameters(path)
+    capsys.readouterr()
+    assert record.main([str(path)]) == 1
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and key in err
+
+
+@pytest.mark.parametrize("chords", [
+    {"0.0": 1000.0, "0.1": 900.0, "0.2": 800.0},
+    {"0.0": 1000.0, "-0.1": 900.0, "-0.2": 800.0},
+    {"0.1": 900.0, "-0.1": 900.0, "0.2": 800.0, "-0.2": 800.0},
+])
+def test_record_chords_on_one_side_fail(tmp_path, chords):
+    path = tmp_path / "model.json"
+    write_model_json(path, params())
+    data = json.loads(path.read_text())
+    data["a0_chords"] = chords
+    path.write_text(json.dumps(data))
+    with pytest.raises(record.RecordError, match="a0_chords"):
+        record.load_parameters(path)
+    with pytest.raises(model.ModelError, match="a0_chords"):
+        params(a0_chords={float(k): v for k, v in chords.items()})
+
+
+@pytest.mark.parametrize("text", ["[]", '{"parameters": [], "a0_chords": {}}',
+                                  '{"parameters": {}, "a0_chords": []}'])
+def test_record_wrong_shapes_fail(tmp_path, text):
+    path = tmp_path / "model.json"
+    path.write_text(text)
+    with pytest.raises(record.RecordError):
+        record.load_parameters(path)
+
+
+def test_record_command_string_parameter_exits_without_traceback(tmp_path):
+    path = tmp_path / "model.json"
+    write_model_json(path, params())
+    data = json.loads(path.read_text())
+    data["parameters"]["cs"] = "4e-12"
+    path.write_text(json.dumps(data))
+    run = subprocess.run([sys.executable, str(ROOT / "model" / "record.py"), str(path)],
+                         capture_output=True, text=True)
+    assert run.returncode == 1
+    assert run.stderr.strip().splitlines() == [f"record.py: {path}: cs = '4e-12': not a number"]
+    assert run.stdout == ""

@@ -72,7 +72,7 @@ failures document gives the runs and a first attempt.
 ## Use
 
 Tools the project needs on PATH: `signoff`, ngspice 45, Magic, Netgen and KLayout (for the
-drawn core), iverilog and vvp 13 (the sequencer, and d_cosim in the offset bench), Yosys and
+drawn core), iverilog and vvp 13 (the sequencer's benches; the offset bench compiles rtl/sequencer.sv into its run folder at each run, for d_cosim), Yosys and
 OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME` (the flow bench), python3 (3.11) and make;
 the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. Python packages (requirements.txt: numpy,
 pytest, matplotlib, gdstk, klayout, psutil) install into `.venv` on first use.
