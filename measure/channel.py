@@ -21,6 +21,8 @@ SETTLE_TOL = 1e-3           # settled: within 0.1% of the cycle's own final valu
 JUDGE_MIN_V = 0.050         # V, judge settling only on steps >= 25% of the 0.2 V full-scale step
 VOCM_TARGET_V = 0.600       # V, the output common mode the CMFB holds (VCMREF)
 MIN_CYCLES = 3              # cycles after warm-up: a slope and an offset need more than two points
+SETTLED_PCT = 0.05          # settled from power-up: the last two warm-up readings within 0.05% of FS
+HELD_V = 1e-3               # those two cycles sample the same input within this
 
 COLUMNS = {                 # figure's name -> names the column may carry in the header
     "time": ("time",),
@@ -39,8 +41,11 @@ class MeasureError(Exception):
 
 # reading
 
-def read_dat(path):
-    """Columns of channel.dat by name: dict(time, clk, outp, outn, inp, inn, idd) of arrays."""
+def read_dat(path, columns=COLUMNS):
+    """Columns of a wrdata file by name: dict(time, clk, outp, outn, inp, inn, idd) of arrays.
+
+    `columns` maps each key to the header names its column may carry; every key must be there.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -50,7 +55,7 @@ def read_dat(path):
         raise MeasureError(f"{path}: empty")
     names = [s.lower() for s in lines[0][1].split()]
     index = {}
-    for key, aliases in COLUMNS.items():
+    for key, aliases in columns.items():
         found = [names.index(a) for a in aliases if a in names]
         if not found:
             raise MeasureError(f"{path}: no column {aliases[0]} in header {' '.join(names)}")
@@ -133,6 +138,25 @@ def vout_k(d, cyc):
 
 # figures
 
+def powerup_drift_mv(d):
+    """Last warm-up reading minus the one before (mV), both at the same input.
+
+    A larger drift than SETTLED_PCT of FS is a run that has not settled from power-up: an error.
+    """
+    every = cycles(d, warmup=0)
+    if WARMUP_CYCLES < 2:
+        raise MeasureError(f"{WARMUP_CYCLES} warm-up cycles: two are needed to show the run settled")
+    pair = every[WARMUP_CYCLES - 2:WARMUP_CYCLES]
+    vin, vout = vin_k(d, pair), vout_k(d, pair)
+    if abs(vin[1] - vin[0]) > HELD_V:
+        raise MeasureError("the last two warm-up cycles sample different inputs")
+    drift = vout[1] - vout[0]
+    if abs(drift) > SETTLED_PCT / 100.0 * FS_V:
+        raise MeasureError(f"not settled from power-up: the last two warm-up readings differ by "
+                           f"{drift * 1e3:.3f} mV")
+    return float(drift * 1e3)
+
+
 def fs_error_pct(vin, vout):
     """Worst |e_k| / FS_V * 100, e_k = vout_k - 8 vin_k - mean(vout - 8 vin) (offset removed)."""
     r = vout - GAIN_NOMINAL * vin
@@ -214,7 +238,8 @@ def idd_ua(d, cyc):
 
 
 def figures(d):
-    """Every figure of one transient, in the order printed."""
+    """Every figure of one transient, in the order printed; refuses a run not settled from power-up."""
+    drift = powerup_drift_mv(d)
     cyc = cycles(d)
     vin, vout = vin_k(d, cyc), vout_k(d, cyc)
     return {
@@ -223,6 +248,7 @@ def figures(d):
         "settle_ns": settle_ns(d, cyc),
         "vocm": vocm(d, cyc),
         "idd_ua": idd_ua(d, cyc),
+        "powerup_drift_mv": drift,
     }
 
 

@@ -5,7 +5,7 @@ time points): a 2 MHz CLK with 2 ns edges (phi1 = high), an input staircase that
 the middle of phi2, an output reset to zero in phi1 that settles first-order in phi2 after a
 delay, a per-cycle output common mode, and a supply current that depends on the phase.
 A record is channel.WARMUP_CYCLES cycles of warm-up, then JUDGED cycles that are judged; every
-per-cycle list is a warm-up prefix built from the constant followed by JUDGED entries.
+per-cycle list is a warm-up prefix (cycles_of) followed by JUDGED entries.
 """
 
 import math
@@ -33,9 +33,14 @@ LAST = N - 1        # last judged cycle
 
 
 def cycles_of(warm, judged):
-    """A per-cycle list: warm-up entries (W of them, cycled from `warm`), then JUDGED entries."""
+    """A per-cycle list: W warm-up entries, then JUDGED entries.
+
+    The warm-up is cycled from `warm`, and its last two entries are warm[-1]: a run settled
+    from power-up, which the measurement requires.
+    """
     assert len(judged) == JUDGED
-    return [warm[k % len(warm)] for k in range(W)] + list(judged)
+    prefix = [warm[k % len(warm)] for k in range(W - 2)] + [warm[-1]] * 2
+    return prefix + list(judged)
 
 
 STAIRCASE = [-0.025, 0.025, -0.015, 0.015, -0.005, 0.020, 0.002, -0.020]
@@ -239,6 +244,35 @@ def test_vocm_worst(tmp_path, cms, worst):
     assert fig["vocm"] == pytest.approx(worst, abs=1e-6)
 
 
+# settled from power-up
+
+def test_powerup_drift_known(tmp_path):
+    """The last warm-up reading 0.1 mV above the one before: +0.1 mV, accepted."""
+    err = cycles_of([0.0], [0.0] * JUDGED)
+    err[W - 1] += 0.1e-3
+    fig = measure(make_dat(tmp_path / "c.dat", err=err, tau=10e-9))
+    assert fig["powerup_drift_mv"] == pytest.approx(0.1, abs=1e-3)
+    err[W - 1] -= 0.2e-3
+    fig = measure(make_dat(tmp_path / "c.dat", err=err, tau=10e-9))
+    assert fig["powerup_drift_mv"] == pytest.approx(-0.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("which", [-2, -1], ids=["earlier", "later"])
+def test_unsettled_powerup_refused(tmp_path, which):
+    """0.5 mV apart (above 0.05% of FS) in either cycle: the run is refused."""
+    err = cycles_of([0.0], [0.0] * JUDGED)
+    err[W + which] += 0.5e-3
+    with pytest.raises(channel.MeasureError, match="not settled from power-up"):
+        measure(make_dat(tmp_path / "c.dat", err=err, tau=10e-9))
+
+
+def test_warmup_inputs_must_match(tmp_path):
+    vin = list(VIN)
+    vin[W - 1] += 0.005
+    with pytest.raises(channel.MeasureError, match="different inputs"):
+        measure(make_dat(tmp_path / "c.dat", vin=vin, tau=10e-9))
+
+
 # supply current
 
 def test_idd_known(tmp_path):
@@ -262,7 +296,7 @@ def test_script_prints_the_figures(tmp_path):
     assert r.returncode == 0, r.stderr
     lines = r.stdout.splitlines()
     assert [s.split(" = ")[0] for s in lines] == ["fs_error_pct", "gain", "settle_ns",
-                                                  "vocm", "idd_ua"]
+                                                  "vocm", "idd_ua", "powerup_drift_mv"]
     values = dict((k, float(v)) for k, v in (s.split(" = ") for s in lines))
     assert values["gain"] == pytest.approx(7.90, abs=1e-4)
 
