@@ -1,17 +1,21 @@
 snesense phases: turn-off lead at the switch gates, dead times, mode retiming and edges
 * the phase generator drives the channel's own switches, so each line carries its real gate load
-* a switch is off where its gate crosses its own threshold: S3 at VCMI + vthn, S1's nmos half at
-* vincm + vthn and its pmos half at vincm - vthp
+* a switch is off where its gate crosses its own threshold: S3 at VCMI + vthn, S1 (bootstrapped)
+* where its gate g falls through IN + vth_s1
 
 * conditions: vdd is the corner's; vincm is the input common mode, overridden by the corner
 .param vincm=0.8
-* switch thresholds: VCMI at S3's source, and |Vth| of the switch devices with body effect
-.param vthn=0.45 vthp=0.45
-.param vth_s1n={vincm+vthn} vth_s1p={vincm-vthp}
+* switch thresholds: VCMI at S3's source, with body effect; S1's main device at IN
+* vth_s1 0.60 V: the model's vth of XMS at ss_cold with its bulk at VSS and vsb 1.0 V, the largest at
+* any corner; its bulk is cb, so its own threshold at turn-off is lower and it opens later
+* vth_low 0.35 V, below XMS's vth with bulk on source at ff_hot (0.37 V) and below S2's: S1 fully
+* off and S2 first on, for the gap between them
+.param vthn=0.45 vth_s1=0.60 vth_low=0.35
 .csparam vdd_v={vdd}
 .csparam vthn_v={vthn}
-.csparam vth_s1n_v={vth_s1n}
-.csparam vth_s1p_v={vth_s1p}
+.csparam vth_s1_v={vth_s1}
+.csparam vth_low_v={vth_low}
+.csparam vincm_v={vincm}
 
 * supply
 Vdd vdd 0 pwl(0 0 10n {vdd})
@@ -47,7 +51,8 @@ Xdut vdd 0 inp inn outp outn toutp toutn clk iref vcmref tm_ofs_in tm_inj_in buf
 
 * analysis
 .save v(clk) v(xdut.ph1) v(xdut.ph1b) v(xdut.ph1e) v(xdut.ph1eb) v(xdut.ph2) v(xdut.ph2b) v(xdut.s1nn) v(xdut.s1nnb) v(xdut.s1nt) v(xdut.s1ntb)
-+ v(xdut.inj) v(xdut.injb) v(xdut.bufen) v(xdut.xph.tminj) v(xdut.vcmi)
++ v(xdut.inj) v(xdut.injb) v(xdut.bufen) v(xdut.xph.tminj) v(xdut.vcmi) v(inp) v(inn)
++ v(xdut.xnet.xs1p.g) v(xdut.xnet.xs1nn.g) v(xdut.xnet.xs1nt.g)
 * 1 ns output step: the figures agree with a 0.1 ns step within 3 ps at tt, in 40% of the time
 .tran 1n 2600n uic
 
@@ -147,28 +152,48 @@ let s3_off1 = -1
 meas tran s3_off1 when v(xdut.ph1e)=$&vth_s3_1 fall=1 td=700n >> phases_meas.txt
 let s3_off3 = -1
 meas tran s3_off3 when v(xdut.ph1e)=$&vth_s3_3 fall=1 td=1700n >> phases_meas.txt
-let s1p_p_off1 = -1
-meas tran s1p_p_off1 when v(xdut.ph1b)=$&vth_s1p_v rise=1 td=700n >> phases_meas.txt
-let s1p_p_off3 = -1
-meas tran s1p_p_off3 when v(xdut.ph1b)=$&vth_s1p_v rise=1 td=1700n >> phases_meas.txt
-let s1n_p_off1 = -1
-meas tran s1n_p_off1 when v(xdut.s1nnb)=$&vth_s1p_v rise=1 td=700n >> phases_meas.txt
-let s1n_p_off3 = -1
-meas tran s1n_p_off3 when v(xdut.s1ntb)=$&vth_s1p_v rise=1 td=1700n >> phases_meas.txt
-* NMOS halves: they conduct only while vincm + vthn < vdd; otherwise their turn-off instant is taken as 0
-let s1p_n_off1 = 0
-let s1p_n_off3 = 0
-let s1n_n_off1 = 0
-let s1n_n_off3 = 0
-if vth_s1n_v < vdd_v
-  let s1p_n_off1 = -1
-  meas tran s1p_n_off1 when v(xdut.ph1)=$&vth_s1n_v fall=1 td=700n >> phases_meas.txt
-  let s1p_n_off3 = -1
-  meas tran s1p_n_off3 when v(xdut.ph1)=$&vth_s1n_v fall=1 td=1700n >> phases_meas.txt
-  let s1n_n_off1 = -1
-  meas tran s1n_n_off1 when v(xdut.s1nn)=$&vth_s1n_v fall=1 td=700n >> phases_meas.txt
-  let s1n_n_off3 = -1
-  meas tran s1n_n_off3 when v(xdut.s1nt)=$&vth_s1n_v fall=1 td=1700n >> phases_meas.txt
+let s1p_th = v(inp) + vth_s1_v
+let s1n_th = v(inn) + vth_s1_v
+let s1p_off1 = -1
+meas tran s1p_off1 when v(xdut.xnet.xs1p.g)=s1p_th fall=1 td=700n >> phases_meas.txt
+let s1p_off3 = -1
+meas tran s1p_off3 when v(xdut.xnet.xs1p.g)=s1p_th fall=1 td=1700n >> phases_meas.txt
+let s1n_off1 = -1
+meas tran s1n_off1 when v(xdut.xnet.xs1nn.g)=s1n_th fall=1 td=700n >> phases_meas.txt
+let s1n_off3 = -1
+meas tran s1n_off3 when v(xdut.xnet.xs1nt.g)=s1p_th fall=1 td=1700n >> phases_meas.txt
+* S1 fully off (g at IN + vth_low) and S2 first on (either half at vth_low), W1 and W3
+let s1p_low = v(inp) + vth_low_v
+let s1n_low = v(inn) + vth_low_v
+let s1p_end1 = -1
+meas tran s1p_end1 when v(xdut.xnet.xs1p.g)=s1p_low fall=1 td=700n >> phases_meas.txt
+let s1n_end1 = -1
+meas tran s1n_end1 when v(xdut.xnet.xs1nn.g)=s1n_low fall=1 td=700n >> phases_meas.txt
+let s1p_end3 = -1
+meas tran s1p_end3 when v(xdut.xnet.xs1p.g)=s1p_low fall=1 td=1700n >> phases_meas.txt
+let s1n_end3 = -1
+meas tran s1n_end3 when v(xdut.xnet.xs1nt.g)=s1p_low fall=1 td=1700n >> phases_meas.txt
+let s2n_lvl = vincm_v + vth_low_v
+let s2p_lvl = vincm_v - vth_low_v
+let s2_on1 = -1
+meas tran s2_on1 when v(xdut.ph2b)=$&s2p_lvl fall=1 td=700n >> phases_meas.txt
+let s2_on3 = -1
+meas tran s2_on3 when v(xdut.ph2b)=$&s2p_lvl fall=1 td=1700n >> phases_meas.txt
+if s2n_lvl < vdd_v
+  let s2n_on1 = -1
+  meas tran s2n_on1 when v(xdut.ph2)=$&s2n_lvl rise=1 td=700n >> phases_meas.txt
+  let s2n_on3 = -1
+  meas tran s2n_on3 when v(xdut.ph2)=$&s2n_lvl rise=1 td=1700n >> phases_meas.txt
+  if s2n_on1 > 0
+    if s2n_on1 < s2_on1
+      let s2_on1 = s2n_on1
+    end
+  end
+  if s2n_on3 > 0
+    if s2n_on3 < s2_on3
+      let s2_on3 = s2n_on3
+    end
+  end
 end
 
 * edges, 10-90%, W1 and W2
@@ -212,7 +237,7 @@ meas tran buf_q when v(xdut.bufen)=$&vh rise=1 td=1950n >> phases_meas.txt
 
 * every measure succeeded?
 let ok = 1
-foreach m vcmi1 vcmi3 t1_ph1 t1_ph1e t1_s1nn t1_ph1b t1_ph1eb t1_s1nnb t1_ph2 t1_ph2b t2_ph2 t2_ph2b t2_ph1 t2_ph1e t2_s1nn t2_ph1b t2_ph1eb t2_s1nnb t3_ph1 t3_ph1e t3_s1nt t3_ph1b t3_ph1eb t3_s1ntb t3_ph2 t3_ph2b t3_inj t3_injb t4_ph2 t4_ph2b t4_inj t4_injb t4_ph1 t4_ph1e t4_s1nt t4_ph1b t4_ph1eb t4_s1ntb s3_off1 s3_off3 s1p_p_off1 s1p_p_off3 s1n_p_off1 s1n_p_off3 s1p_n_off1 s1p_n_off3 s1n_n_off1 s1n_n_off3 e_ph1f e_ph1br e_ph2r e_ph2bf e_ph1r e_ph1bf e_ph2f e_ph2br r2_ph1e r3_ph1 r3_ph1e r4_ph1e ofs_nn ofs_nt inj_q buf_q
+foreach m vcmi1 vcmi3 t1_ph1 t1_ph1e t1_s1nn t1_ph1b t1_ph1eb t1_s1nnb t1_ph2 t1_ph2b t2_ph2 t2_ph2b t2_ph1 t2_ph1e t2_s1nn t2_ph1b t2_ph1eb t2_s1nnb t3_ph1 t3_ph1e t3_s1nt t3_ph1b t3_ph1eb t3_s1ntb t3_ph2 t3_ph2b t3_inj t3_injb t4_ph2 t4_ph2b t4_inj t4_injb t4_ph1 t4_ph1e t4_s1nt t4_ph1b t4_ph1eb t4_s1ntb s3_off1 s3_off3 s1p_off1 s1p_off3 s1n_off1 s1n_off3 s1p_end1 s1n_end1 s1p_end3 s1n_end3 s2_on1 s2_on3 e_ph1f e_ph1br e_ph2r e_ph2bf e_ph1r e_ph1bf e_ph2f e_ph2br r2_ph1e r3_ph1 r3_ph1e r4_ph1e ofs_nn ofs_nt inj_q buf_q
   if $m < 0
     echo "phases: measure $m failed"
     let ok = 0
@@ -221,22 +246,19 @@ end
 
 if ok > 0
   * Sets of instants are gathered into vectors by index (full precision; $& text keeps 6 digits)
-  * S1 is off when both halves are (the later instant); the lead is S1's turn-off minus S3's
-  let half = vector(2)
+  * the lead is S1's turn-off minus S3's; the gap is S2's first conduction minus S1's last
   let leads = vector(4)
-  let half[0] = s1p_n_off1
-  let half[1] = s1p_p_off1
-  let leads[0] = vecmax(half) - s3_off1
-  let half[0] = s1n_n_off1
-  let half[1] = s1n_p_off1
-  let leads[1] = vecmax(half) - s3_off1
-  let half[0] = s1p_n_off3
-  let half[1] = s1p_p_off3
-  let leads[2] = vecmax(half) - s3_off3
-  let half[0] = s1n_n_off3
-  let half[1] = s1n_p_off3
-  let leads[3] = vecmax(half) - s3_off3
+  let leads[0] = s1p_off1 - s3_off1
+  let leads[1] = s1n_off1 - s3_off1
+  let leads[2] = s1p_off3 - s3_off3
+  let leads[3] = s1n_off3 - s3_off3
   let lead_ns = 1e9*vecmin(leads)
+  let gaps12 = vector(4)
+  let gaps12[0] = s2_on1 - s1p_end1
+  let gaps12[1] = s2_on1 - s1n_end1
+  let gaps12[2] = s2_on3 - s1p_end3
+  let gaps12[3] = s2_on3 - s1n_end3
+  let s1_s2_gap_ns = 1e9*vecmin(gaps12)
   let lead50_ns = 1e9*(t1_ph1 - t1_ph1e)
 
   * dead times: the first output of the next phase on minus the last output of the previous phase off
@@ -323,9 +345,9 @@ if ok > 0
   let edge_ns = 1e9*vecmax(edges)
   let vcmi_v = vcmi1
 
-  print lead_ns lead50_ns dead_ns dead_max_ns retime_ns retime_lead_ns retime_worst_ns retime_lead_worst_ns edge_ns vcmi_v
+  print lead_ns lead50_ns s1_s2_gap_ns dead_ns dead_max_ns retime_ns retime_lead_ns retime_worst_ns retime_lead_worst_ns edge_ns vcmi_v
 else
-  foreach f lead_ns lead50_ns dead_ns dead_max_ns retime_ns retime_lead_ns retime_worst_ns retime_lead_worst_ns edge_ns vcmi_v
+  foreach f lead_ns lead50_ns s1_s2_gap_ns dead_ns dead_max_ns retime_ns retime_lead_ns retime_worst_ns retime_lead_worst_ns edge_ns vcmi_v
     echo "$f = failed"
   end
 end

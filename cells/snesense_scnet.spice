@@ -1,4 +1,5 @@
 * snesense_scnet
+.include snesense_s1.spice
 .subckt snesense_scnet VDD VSS INP INN OUTP OUTN XP XN VCMI VCMREF PH1 PH1B PH1E PH2 PH2B
 + S1NN S1NNB S1NT S1NTB INJ INJB BP BN CFP CFN
 * Cs, 16 units of 250 fF a side
@@ -44,16 +45,12 @@ XCFN2 xn cfn cap_cmim w=12.86u l=12.86u
 * Cinj, 62.5 fF a side: 0.6 V steps give 150 mV differential at the output
 XCIP xp injp cap_cmim w=6.40u l=6.40u
 XCIN xn injn cap_cmim w=6.40u l=6.40u
-* S1, bottom-plate sampling
-* Ron*Cs 20.6 ns at ss_cold, vincm 0.6 V (switches bench), where both halves are near threshold
-XS1PN bp PH1 INP VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XS1PP bp PH1B INP VDD sg13_lv_pmos w=8u l=0.13u ng=2
+* S1, bottom-plate sampling, bootstrapped
+XS1P VDD VSS INP bp PH1 PH1B snesense_s1
 * S1n, normal mode
-XS1NNN bn S1NN INN VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XS1NNP bn S1NNB INN VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XS1NN VDD VSS INN bn S1NN S1NNB snesense_s1
 * S1n, test mode: INP onto Cs_n
-XS1NTN bn S1NT INP VSS sg13_lv_nmos w=4u l=0.13u ng=1
-XS1NTP bn S1NTB INP VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XS1NT VDD VSS INP bn S1NT S1NTB snesense_s1
 * S2, bottom plates shorted in phi2
 * 1.29 kOhm at ss_cold, vincm 0.6 V (switches bench); half this width read 2.58 kOhm
 XS2N bp PH2 bn VSS sg13_lv_nmos w=16u l=0.13u ng=4
