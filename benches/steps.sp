@@ -11,12 +11,12 @@ snesense steps: the first sample after an input common-mode step and after a sup
 .param tmid={tper*3/4}
 .param tlate={tper/2-100n}
 
-* supply, on at t = 0 in 10 ns; steps in cycles 22, 26 (mid-phi2) and 31, 35 (late phi1)
+* supply, on at t = 0 in 10 ns; steps in cycles 18, 21 (mid-phi2) and 25, 28 (late phi1)
 VDD vdd 0 PWL(0 0 10n {vdd}
-+ {21*tper+tmid} {vdd} {21*tper+tmid+tedge} {vdd+dvdd}
-+ {25*tper+tmid} {vdd+dvdd} {25*tper+tmid+tedge} {vdd}
-+ {30*tper+tlate} {vdd} {30*tper+tlate+tedge} {vdd+dvdd}
-+ {34*tper+tlate} {vdd+dvdd} {34*tper+tlate+tedge} {vdd})
++ {17*tper+tmid} {vdd} {17*tper+tmid+tedge} {vdd+dvdd}
++ {20*tper+tmid} {vdd+dvdd} {20*tper+tmid+tedge} {vdd}
++ {24*tper+tlate} {vdd} {24*tper+tlate+tedge} {vdd+dvdd}
++ {27*tper+tlate} {vdd+dvdd} {27*tper+tlate+tedge} {vdd})
 
 * reference current, 10 MOhm, from its own rail
 VREFSUP vrefsup 0 {vdd}
@@ -31,12 +31,12 @@ RCMR vcmref_s vcmref 50
 VCLK clk_s 0 PULSE({vdd} 0 {tper/2} 1n 1n {tper/2-1n} {tper})
 RCLK clk_s clk 100
 
-* input: +25 mV held; common-mode steps in cycles 6, 10 (mid-phi2) and 15, 19 (late phi1)
+* input: +25 mV held; common-mode steps in cycles 6, 9 (mid-phi2) and 13, 16 (late phi1)
 VCM vcm 0 PWL(0 {vincm}
 + {5*tper+tmid} {vincm} {5*tper+tmid+tedge} {vincm+dcm}
-+ {9*tper+tmid} {vincm+dcm} {9*tper+tmid+tedge} {vincm}
-+ {14*tper+tlate} {vincm} {14*tper+tlate+tedge} {vincm+dcm}
-+ {18*tper+tlate} {vincm+dcm} {18*tper+tlate+tedge} {vincm})
++ {8*tper+tmid} {vincm+dcm} {8*tper+tmid+tedge} {vincm}
++ {12*tper+tlate} {vincm} {12*tper+tlate+tedge} {vincm+dcm}
++ {15*tper+tlate} {vincm+dcm} {15*tper+tlate+tedge} {vincm})
 BINP inp_s 0 V = v(vcm) + 12.5m
 BINN inn_s 0 V = v(vcm) - 12.5m
 RINP inp_s inp 50
@@ -60,7 +60,7 @@ XDUT vdd 0 inp inn outp outn toutp toutn clk iref vcmref tm_ofs tm_inj buf_en sn
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn) v(inp) v(inn) v(vdd)
-tran 0.2n 19.01u 0 1n uic
+tran 0.2n 15.01u 0 1n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
