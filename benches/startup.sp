@@ -97,8 +97,9 @@ if v(xcoreb.xota.tail)[n] - v(xcoreb.xota.foldp)[n] < pair_vsd_b
 end
 
 * design windows
+* bias supply 91 uA at tt, the window scaled from 48..80 uA at 64 uA before the VCMI follower
 let ok = 1
-let ok = ok & (ibias_a gt 48) & (ibias_a lt 80) & (ibias_b gt 48) & (ibias_b lt 80)
+let ok = ok & (ibias_a gt 68) & (ibias_a lt 113) & (ibias_b gt 68) & (ibias_b lt 113)
 let ok = ok & (icore_a gt 190) & (icore_a lt 330) & (icore_b gt 190) & (icore_b lt 330)
 let ok = ok & (vcmi_a gt 0.15) & (vcmi_a lt 0.75) & (vcmi_b gt 0.15) & (vcmi_b lt 0.75)
 let ok = ok & (tail_vsd_a gt 0.25) & (tail_vsd_a lt 0.60) & (tail_vsd_b gt 0.25) & (tail_vsd_b lt 0.60)
