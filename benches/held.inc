@@ -29,6 +29,12 @@ ES1NTB s1ntb 0 vdd 0 1
 VINJ inj 0 0
 EINJB injb 0 vdd 0 1
 VBEN bufen 0 0
+* boost of the bootstrapped S1s: an operating point leaves their boot capacitors uncharged, so
+* each one is held at its charge, VDD in the off phase and 0.88 VDD once it has shared with the
+* gate in phi1 (s1_vgs_min_v 0.82 to 0.89 VDD, switches bench)
+VBSP xnet.xs1p.ct xnet.xs1p.cb {phase==1 ? 0.88*vdd : vdd}
+VBSNN xnet.xs1nn.ct xnet.xs1nn.cb {phase==1 ? 0.88*vdd : vdd}
+VBSNT xnet.xs1nt.ct xnet.xs1nt.cb {vdd}
 .include cells/snesense.spice
 XBIAS vdd 0 iref vbp vbpc vbn vbref vcmi ibuf bufen snesense_bias
 XNET vdd 0 inp inn outp outn xp xn vcmi vcmref ph1 ph1b ph1e ph2 ph2b s1nn s1nnb s1nt s1ntb
