@@ -2,10 +2,6 @@ snesense channel: the whole channel at 2 MS/s, normal mode, input staircase
 * figures from measure/channel.py on channel.dat
 .param vincm=0.8
 .param tper=500n
-* reltol 1e-3: the figures of the 1e-4 runs within a tenth of their margins (tolerance table
-* in the design failures document); the clock and the inputs follow the supply's ramp, since with
-* them up first the isolated p-wells' diodes stopped the power-up at 1e-3
-.options reltol=1e-3
 
 * supply, on at t = 0 in 10 ns
 VDD vdd 0 PWL(0 0 10n {vdd})
@@ -20,8 +16,7 @@ VCMR vcmref_s 0 0.6
 RCMR vcmref_s vcmref 50
 
 * clock, 2 MHz, 1 ns edges, high (phi1) from t = 0
-VCLK clk_p 0 PULSE(1 0 {tper/2} 1n 1n {tper/2-1n} {tper})
-BCLK clk_s 0 V = v(clk_p)*{vdd}*min(time/10n, 1)
+VCLK clk_s 0 PULSE({vdd} 0 {tper/2} 1n 1n {tper/2-1n} {tper})
 RCLK clk_s clk 100
 
 * input: the shunt drop, 5 ns edges in mid-phi2, 50 Ohm a side
@@ -38,8 +33,8 @@ VDIF vdif 0 PWL(0 0
 + {9*tper-150n} 5m {9*tper-145n} 15m
 + {10*tper-150n} 15m {10*tper-145n} 25m
 + {11*tper-150n} 25m {11*tper-145n} -10m)
-BINP inp_s 0 V = {vincm}*min(time/10n, 1) + 0.5*v(vdif)
-BINN inn_s 0 V = {vincm}*min(time/10n, 1) - 0.5*v(vdif)
+BINP inp_s 0 V = {vincm} + 0.5*v(vdif)
+BINN inn_s 0 V = {vincm} - 0.5*v(vdif)
 RINP inp_s inp 50
 RINN inn_s inn 50
 

@@ -1,10 +1,6 @@
 snesense offset: normal-mode offset and the test-mode readings through the buffers, one mismatch sample
 .param vincm=0.8
 .param tper=500n
-* reltol 1e-3: the figures of the 1e-4 runs within a tenth of their margins (tolerance table
-* in the design failures document); the clock and the inputs follow the supply's ramp, since with
-* them up first the isolated p-wells' diodes stopped the power-up at 1e-3
-.options reltol=1e-3
 
 * supply on at t = 0 in 10 ns, every node from 0 V
 VDD vdd 0 PWL(0 0 10n {vdd})
@@ -15,8 +11,7 @@ VCMR vcmref_s 0 0.6
 RCMR vcmref_s vcmref 50
 
 * clock: 2 MHz, CLK high (phi1) from t = 0, 1 ns edges, 100 Ohm
-VCLK clk_p 0 PULSE(1 0 {tper/2} 1n 1n {tper/2-1n} {tper})
-BCLK clk_s 0 V = v(clk_p)*{vdd}*min(time/10n, 1)
+VCLK clk_s 0 PULSE({vdd} 0 {tper/2} 1n 1n {tper/2-1n} {tper})
 RCLK clk_s clk 100
 
 * tester: reset released at 100 ns, test request in mid-phi2 of cycle 0; 1 ns edges, 100 Ohm
@@ -29,8 +24,8 @@ RREQ test_req_s test_req 100
 
 * input: +25 mV until mid-phi2 of cycle 4, then shorted; 50 Ohm a side
 VDIF vdif 0 PWL(0 25m {4*tper+400n} 25m {4*tper+405n} 0)
-BINP inp_s 0 V = {vincm}*min(time/10n, 1) + 0.5*v(vdif)
-BINN inn_s 0 V = {vincm}*min(time/10n, 1) - 0.5*v(vdif)
+BINP inp_s 0 V = {vincm} + 0.5*v(vdif)
+BINN inn_s 0 V = {vincm} - 0.5*v(vdif)
 RINP inp_s inp 50
 RINN inn_s inn 50
 

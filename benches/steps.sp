@@ -2,10 +2,6 @@ snesense steps: the first sample after an input common-mode step and after a sup
 * figures from measure/steps.py on steps.dat
 .param vincm=0.8
 .param tper=500n
-* reltol 1e-3: the figures of the 1e-4 runs within a tenth of their margins (tolerance table
-* in the design failures document); the clock and the inputs follow the supply's ramp, since with
-* them up first the isolated p-wells' diodes stopped the power-up at 1e-3
-.options reltol=1e-3
 
 * steps: the input common mode moves 100 mV toward mid-range and back, then VDD moves 50 mV
 * inside 1.08..1.32 V and back; each pair lands first in mid-phi2, then 100 ns before S3 opens
@@ -32,8 +28,7 @@ VCMR vcmref_s 0 0.6
 RCMR vcmref_s vcmref 50
 
 * clock, 2 MHz, 1 ns edges, high (phi1) from t = 0, from its own rail
-VCLK clk_p 0 PULSE(1 0 {tper/2} 1n 1n {tper/2-1n} {tper})
-BCLK clk_s 0 V = v(clk_p)*{vdd}*min(time/10n, 1)
+VCLK clk_s 0 PULSE({vdd} 0 {tper/2} 1n 1n {tper/2-1n} {tper})
 RCLK clk_s clk 100
 
 * input: +25 mV held; common-mode steps in cycles 6, 9 (mid-phi2) and 13, 16 (late phi1)
@@ -42,8 +37,8 @@ VCM vcm 0 PWL(0 {vincm}
 + {8*tper+tmid} {vincm+dcm} {8*tper+tmid+tedge} {vincm}
 + {12*tper+tlate} {vincm} {12*tper+tlate+tedge} {vincm+dcm}
 + {15*tper+tlate} {vincm+dcm} {15*tper+tlate+tedge} {vincm})
-BINP inp_s 0 V = (v(vcm) + 12.5m)*min(time/10n, 1)
-BINN inn_s 0 V = (v(vcm) - 12.5m)*min(time/10n, 1)
+BINP inp_s 0 V = v(vcm) + 12.5m
+BINN inn_s 0 V = v(vcm) - 12.5m
 RINP inp_s inp 50
 RINN inn_s inn 50
 
