@@ -4,7 +4,9 @@ Design review
 Each case below came from a reading of the requirements with the plan (F1 to F9), with the
 revised plan (C1 to C3), with the first cut as built (R1 to R5), or with the sequencer, its
 flow, the offset bench's d_cosim and the noise probe as built (S1 to S3, and M1 from the model
-bench), and each was shown with a failing case. Severity is high where a binding row would have been missed, medium where a
+bench), with the plan beyond the specification (B1 to B5), with the landed work (L1 to L5), or
+with the bootstrapped S1 and the VCMI follower as built (V1 to V5), and each was shown with a
+failing case. Severity is high where a binding row would have been missed, medium where a
 figure or a check would have been wrong, and low for a stretch row. The runs named here are
 the rows of ``signoff run signoff/snesense.toml`` and ``signoff run signoff/snesense_core.toml``
 unless a line names another; their figures are in the snesense datasheet, section Figures.
@@ -154,3 +156,100 @@ unless a line names another; their figures are in the snesense datasheet, sectio
        1.24% error on the sample after a 30 mV input common-mode step at ss_cold: open
      - row model_agreement (benches/model.py); the runs in Design failures and attempts, section
        The model bench judged its step before the channel had settled
+   * - B1
+     - VCMI's bound counted VCMI alone: the common-mode charge flows through S1, Cs, S3 and VCMI in
+       series (~53 ns), and S1's resistance at 1.08 V, 0 C moved 7.0 to 4.6 kOhm with 25 mV of
+       input, so the current left at the sampling instant turned differential
+     - high
+     - VCMI from a flipped voltage follower (217 to 319 Ohm to 4.5 MHz); the bound on the series
+       path, (Ron_S1 + Ron_S3 + 2 R_VCMI) x 12 pF <= 35 ns
+     - rows cm_path (benches/switches.sp, 19.4 to 28.5 ns), cm_step and vdd_step at ss_cold
+       (benches/steps.sp, measure/steps.py); all five corners in the table of project rows at every corner in doc/
+       (``make corners``)
+   * - B2
+     - A step landing in phi1 is misread whatever VCMI does: 6% of FS 100 ns before S3 opens, with
+       an ideal VCMI
+     - high
+     - S1 a bootstrapped NMOS in an isolated p-well at its boot capacitor's lower plate: 256 to 264
+       Ohm over 0.6..1.0 V at ss_cold (3.3%)
+     - rows cm_step and vdd_step, each with steps landing in mid-phi2 and 100 ns before S3 opens;
+       row switch_s1; s1_ron_spread_pct printed by the switches bench at every corner
+   * - B3
+     - The swap bit of the chopped mode has no defined value outside CHOP: an odd number of CHOP
+       cycles leaves NORMAL reading inverted
+     - high
+     - Open: the crossbar, CHOPQ and the cleared toggle come with the chopped and power-down modes
+     - the bench cases of that work (CHOP held 1, 2 and 3 cycles, a power-up with the toggle at 1)
+   * - B4
+     - CI at 30 minutes could not hold with the new rows at five corners
+     - medium
+     - New rows at the corners that bind them, with the reason in the configuration, and at all
+       five in ``make corners``; reltol 1e-3 tried four ways and dropped, since the isolated
+       p-wells' diodes stop the power-up on some corners and samples: CI runs over 30 minutes, open
+     - the clean-clone CI time (the README's section Sign-off); Design failures and attempts,
+       section Run time and tolerance
+   * - B5
+     - Cs ~8 pF misses 60 uV at ff_hot: the phi2 part scales only as 1/sqrt(beta C_L)
+     - low
+     - Open: Cs sized from both noise terms in the model comes with the noise work
+     - the noise row at every corner with the model's two terms beside the bench's
+   * - L1
+     - The model's offset had the wrong sign against its own charge equation
+     - medium
+     - offset = -(vos_ota Ctot + dq_inj)/Cs
+     - tests/test_model.py (the charge equation nulled at vin = -offset); offset_factor_signed
+       -1.2241 against offset_factor_model -1.228 (benches/offset_factor.sp, tt)
+   * - L2
+     - model/record.py died with a traceback on a string parameter, and took chords on one side
+     - low
+     - The model's parameter check refuses both with a one-line error
+     - tests/test_model.py
+   * - L3
+     - The offset bench read a .vvp that only make built, so a changed RTL did not reach a direct
+       ``signoff sim``
+     - medium
+     - The deck compiles rtl/sequencer.sv into its run folder before the transient, and stops if it
+       does not compile
+     - row tm_gain read from a run with TM_INJ a cycle early in the RTL and no build folder (Design
+       failures and attempts, section Repairs of the landed work)
+   * - L4
+     - Two planted faults' headers said something false
+     - low
+     - The headers say what each patch does and why its check fails
+     - the faults check of ``signoff run`` on both configurations
+   * - L5
+     - The crossings table was last made before the model and the sequencer
+     - low
+     - ``make crossings`` run again on the final front end
+     - the crossings table in doc/ names its commit
+   * - V1
+     - s1_stress reads 1.0071 VDD at ss_cold with 1 ns bench edges, and 1.060 VDD with the real
+       phase generator, whose own lines overshoot to 1.09 VDD
+     - high
+     - None found within the bootstrap (twelve sizings recorded); the row stays open in
+       signoff/pending with its figure
+     - row s1_stress (pending); Design failures and attempts, section S1 bootstrapped: stress above
+       VDD at turn-on
+   * - V2
+     - In a held phi1 the boot capacitor is uncharged and S1 nearly off: the noise bench read
+       cs_ff 230 and 507 uV at ss_cold
+     - medium
+     - benches/held.inc holds each boot capacitor at its charge; the vcmi bench runs through a real
+       phase change
+     - the noise bench (cs_ff 4001.9, 65.9 uV at tt)
+   * - V3
+     - The VCMI follower, a feedback amplifier, had no stability row
+     - high
+     - benches/vcmi.sp: overshoot after a step into the loop node, a row for each phase, limits from
+       Middlebrook breaks at 60 deg
+     - rows vcmi_os_phi1 and vcmi_os_phi2
+   * - V4
+     - The n-well of each boosted PMOS sits at IN + VDD (up to 2.12 V) against the substrate
+     - low
+     - None: a PMOS that passes the boosted level needs its well at that level
+     - s1_well_v printed by the switches bench at every corner
+   * - V5
+     - The steps bench cost ~19 minutes of CPU a run at reltol 1e-4
+     - low
+     - Three cycles a step (15 us); reltol 1e-3 dropped (B4)
+     - the clean-clone CI time; Design failures and attempts, section Run time and tolerance

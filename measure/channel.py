@@ -284,15 +284,24 @@ def main(argv=None):
     p.add_argument("--png", help="also draw the output and 8 x input against time")
     a = p.parse_args(argv)
     path = Path(a.path) if a.path else Path(os.environ.get("SIGNOFF_DIR", ".")) / "channel.dat"
-    try:
+
+    def measure():
         d = read_dat(path)
         fig = figures(d)
         if a.png:
             corner = os.environ.get("SIGNOFF_CORNER", "")
             plot(d, a.png, f"channel bench {path.resolve().parent.name} {corner}: "
                            "measure/channel.py")
+        return fig
+    return report("channel.py", measure)
+
+
+def report(script, measure):
+    """Print measure()'s figures as `name = number`, or its MeasureError on stderr: exit status."""
+    try:
+        fig = measure()
     except MeasureError as e:
-        print(f"channel.py: {e}", file=sys.stderr)
+        print(f"{script}: {e}", file=sys.stderr)
         return 1
     for name, value in fig.items():
         print(f"{name} = {value:.6g}")

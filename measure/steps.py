@@ -147,14 +147,7 @@ def main(argv=None):
     p.add_argument("path", nargs="?", help="steps.dat (default: $SIGNOFF_DIR/steps.dat)")
     a = p.parse_args(argv)
     path = Path(a.path) if a.path else Path(os.environ.get("SIGNOFF_DIR", ".")) / "steps.dat"
-    try:
-        fig = figures(read_dat(path))
-    except MeasureError as e:
-        print(f"steps.py: {e}", file=sys.stderr)
-        return 1
-    for name, value in fig.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return channel.report("steps.py", lambda: figures(read_dat(path)))
 
 
 if __name__ == "__main__":

@@ -10,7 +10,10 @@ injected step, through two on-chip buffers, so that firmware can subtract it.
 
 The channel samples on the bottom plates of 4 pF capacitors while the top plates are reset
 first (bottom-plate sampling), and holds Cf apart from the OTA while it is reset, so the OTA's
-offset reaches the input only through (Cs+Cf+Cp)/Cs. The OTA is a folded cascode with a PMOS
+offset reaches the input only through (Cs+Cf+Cp)/Cs. Each sampling switch is a bootstrapped
+NMOS in an isolated p-well, whose resistance does not follow the input, and the top plates'
+common mode (VCMI) comes from a flipped voltage follower, so a step of the input common mode or
+of the supply leaves the next reading within 0.02% of full scale. The OTA is a folded cascode with a PMOS
 input pair and regulated NMOS cascodes, with a switched-capacitor CMFB; a wide-swing cascode
 bias generator, a phase generator of kit standard cells and two Miller test buffers complete
 it. The OTA with its CMFB is drawn (layout/core.py), and the benches that hold it simulate its

@@ -18,13 +18,22 @@ In phi2, S2 shorts the two bottom plates together and S6 joins Cf (2 units, 0.5 
 outputs: Vout = (Cs/Cf) Vin = 8 Vin, and the input common mode is rejected even with Cs
 mismatch. Cs and Cf are the same unit cell, so the MIM's edge capacitance leaves Cs/Cf at 8.
 
+Each S1 is a bootstrapped NMOS: in phi2 its 216 fF boot capacitor charges to VDD, and in phi1 it
+holds the gate at the input plus about 0.9 VDD. The main device and its gate pull-down sit in an
+isolated p-well tied to the capacitor's lower plate, which is the input in phi1, so the switch has
+no body effect and its resistance barely moves with the input (256 to 264 Ohm over 0.6 to 1.0 V
+at ss_cold). A common-mode step of the input or the supply then leaves little current in S1 at
+the sampling instant, and what is left meets two equal resistances. VCMI comes from a flipped
+voltage follower, so the top plates' common-mode charge returns through a few hundred ohms
+(the rows cm_path, cm_step and vdd_step).
+
 The OTA is a folded cascode with a PMOS input pair (its common mode held low by S3 at VCMI),
 NMOS folding sinks split in a fixed half and a CMFB half, regulated NMOS cascodes (the lv NMOS
 gives gm ro of only 20 to 35) and PMOS cascode loads; its load compensates it. A
 switched-capacitor CMFB (Cc 50 fF, Cr 200 fF) compares the output CM with VCMREF. The bias
 generator derives every line from the 10 uA reference through mirrors, with no
 self-biased loop; VCMI is VDD less I R (an rppd) less a pair replica's Vsg, so the tail's Vsd
-is I R at any supply. The phase generator is made of kit standard cells and retimes the mode
+is I R at any supply, copied onto VCMI by the follower (36.8 uA at tt). The phase generator is made of kit standard cells and retimes the mode
 bits on phi1's rise. The test buffers are two-stage Miller amplifiers with Rz near 1/gm2,
 powered down in normal mode.
 
@@ -55,6 +64,7 @@ powered down in normal mode.
 | snesense_buffer | cells/snesense_buffer.spice | test buffer, instantiated twice |
 | snesense_phases | cells/snesense_phases.spice | phase generator and mode retiming, kit standard cells |
 | snesense_scnet | cells/snesense_scnet.spice | Cs, Cf, Cinj, S1 to S6, estimated wire loads |
+| snesense_s1 | cells/snesense_s1.spice | bootstrapped sampling switch, three in snesense_scnet |
 | sequencer | rtl/sequencer.sv | test-mode sequencer, synthesisable SystemVerilog |
 
 ## Ports

@@ -363,3 +363,154 @@ core on, the core is its extraction unless a line says schematic.
   at ss_cold, vincm 0.6 V read 7.9827 (settled 7.986); supply 378 -> 410 uA at tt. Not adopted
   here: the first sample's 1.17 mV is not explained, the buffer is a feedback amplifier with no
   stability figure yet, and the phases, offset, loop, psrr and noise benches were not run on it.
+
+## The front end through steps
+
+### The landed front end misread the sample after a step
+- Seen (steps bench on commit 1d80751, `signoff sim signoff/snesense.toml steps --corner
+  ss_cold --at vincm=0.6,1.0`, reltol 1e-4, each reading against the last one before the next
+  step): at vincm 0.6 V the falling common-mode steps read -1.59% of FS (mid-phi2) and -2.69%
+  (100 ns before S3 opens), the rising ones +0.30% and +0.39%, and the 50 mV VDD steps -0.47 to
+  +1.22%; the run was not settled from power-up (-1.29 mV between the last two warm-up readings),
+  so each reference was still moving and these are lower bounds. At vincm 1.0 V, where S1's PMOS
+  half conducts well: 0.039% and 0.013%.
+- Cause: as in the model bench's section above, S1 near threshold at 0.6 V and VCMI's 36 kOhm.
+- Fix: the two sections below. Then (the same bench with four cycles a step, ss_cold): cm_step
+  0.0192% and 0.0196% of FS, vdd_step 0.0175% and 0.0174% at vincm 0.6 and 1.0 V; the worst case
+  is the falling (0.6 V) or rising (1.0 V) step landing 100 ns before S3 opens.
+
+### S1 bootstrapped: the first gate pull-down over-stressed its gate-VDD device
+- Seen (a scratch deck of one S1 into 4 pF, 1 ns edges through 100 Ohm, ss_cold, IN 1.0 V): with
+  the gate pulled to VSS through an NMOS with its gate at VDD in series with an NMOS on ENB, the
+  gate-VDD device's Vds reached 1.46 V (1.35 VDD) at turn-off, and its drain junction saw IN + VDD
+  to the substrate in every on phase.
+- Tried: the series node pulled to the boot capacitor's lower plate cb instead of VSS: the stress
+  held, but at IN 1.0 V the ENB device had 0.08 V of overdrive and the series node rose 50 mV
+  above VDD on ENB's edge. Dropped.
+- Fix: the gate goes to cb in the off phase through XMGX (gate x), and XMGX and the main device
+  sit in an isolated p-well (kit isolbox) at cb, so the gate's n+ junction sees at most VDD. With
+  cb at IN in the on phase the main device has no body effect: its Ron moves 3.3% over 0.6..1.0 V
+  at ss_cold, against 17% with its bulk on VSS (switches bench at five corners; 25%, 17% and 13%
+  at tt, ss_cold and ff_hot in a scratch deck with bulk on VSS).
+
+### S1 bootstrapped: stress above VDD at turn-on (s1_stress, open)
+- Seen (switches bench, ss_cold, vincm 0.6): s1_stress_ratio 1.0193, ct - g 1.10 V on XMCTC at
+  turn-on.
+- Cause: EN's edge and x's charge, passed to cb by XMX1 and XMCBE, lift cb and ct by 20 to 40 mV
+  before XMTG opens and g rises; XMCTC, gated by g, clamps ct only partly. A further floor of
+  ~0.9% on the pairs that include x is a CMOS inverter's own overshoot through its gate-drain
+  capacitance: a bare 0.5u/1u inverter of the kit on the same 1 ns edge reads 1.090 V at ss_cold.
+- Attempts (switches bench, ss_cold, vincm 0.6, in copies of the tree), ratio to VDD: XMCTC 1, 2
+  and 4 um: 1.020, 1.0193, 1.0172; XMX1 1, 0.5, 0.3 and 0.15 um: 1.0193, 1.0123, 1.0092, 1.0071;
+  XMX1 0.5 um with XMCBE 0.15 um: 1.0131; XMX1 0.15 um with XMXU 0.5 um: 1.0081, with XMCBE
+  0.15 um: 1.0080; EN before ENB at turn-on: 1.023; XMCBE removed: cb fell 20 mV below VSS
+  (1.018); Cb 10 and 14 um square: 1.008 and 1.013.
+- Kept: XMCTC 2 um, XMX1 0.15 um, XMCBE 0.3 um: 1.0071 at ss_cold, 1.0019 to 1.0055 elsewhere.
+  The row s1_stress stays in signoff/pending with that figure.
+- Seen (design review V1, the channel driven by its own phase generator at ss_cold, vincm 1.0):
+  the standard-cell lines overshoot their supply (S1NN 1.090 VDD, PH1 1.06 VDD), and inside the
+  bootstrap x to VSS reads 1.060 VDD. The bench's figure, taken with 1 ns edges through 100 Ohm,
+  understates what the real drivers impose.
+- The n-well of each boosted PMOS sits at IN + VDD against the substrate in every on phase:
+  s1_well_v 1.97 V (ss_cold) to 2.12 V (ff_cold), printed and judged by no row.
+
+### The switches bench's first operating point
+- Seen: `op` failed (gmin and source stepping), and ngspice fell back to a transient operating
+  point; a `meas` inside the bench's level loop printed lines that signoff took as figures.
+- Fix: the clocked copies start in phi2 with X on 10 MOhm to VCMI; Ron is the mean of
+  (v(in) - v(out))/i over 1275..1285 ns, computed with let.
+
+### VCMI from a flipped voltage follower
+- First cut (class-A, M1 10 uA, sink 30 uA, 0.94 pF decoupling): |Z| 224 Ohm to 4.5 MHz at
+  ss_cold in phi1, but a 100 mV common-mode step into 2 x 4 pF moved VCMI by +56 mV and the sink
+  slewed it back in ~45 ns (2 x 12 pF: ~80 ns). Fix: the sink's gate AC-coupled to the loop node
+  vcma (0.6 pF, dc from IREF through 590 kOhm): 13 mV left 40 ns after a step into 2 x 12 pF.
+- Seen: VCMI 7.7 mV below its reference with M1 in 4 um fingers against the level diode's 2 um.
+  Fix: equal fingers for M1 and the diode and for their PMOS sources: -5.9 to +2.7 mV over the
+  corners and crossings (headroom bench).
+- Seen: |Z| at dc stays ~190 Ohm whatever the loop gain, set by M1's gm/gds of ~28 at L 1 um.
+  Accepted: at most 319 Ohm to 4.5 MHz.
+- Seen (Middlebrook breaks of a schematic copy, ss_hot): 29 to 38 deg in phi2 with the 0.94 pF
+  decoupling; a larger plain capacitor moved the crossover onto the compensation's pole (32 to
+  47 deg). Fix: 2.4 pF through 2.1 kOhm, which keeps VCMI's load resistive at the crossover, and
+  41.6 kOhm with 216 fF at vcma: phi1 75.0 to 82.8 deg, phi2 85.5 to 89.6 deg at the five
+  corners (73.7 to 80.1 deg with 0.3 pF of wiring added on VCMI).
+- Tried and dropped: M1 at 20 uA and M2 at 5 uA: |Z| at dc 682 Ohm (ss_hot); M1 at L 2 um: 51
+  to 58 deg.
+- Seen: the first loop-gain deck read the current-injection run's current from the voltage
+  run's plot, so the composite equalled the voltage ratio (78 to 102 deg where the loop had 30 to
+  35). Fix: each injection's own plot; the double injection checked on a two-pole circuit of
+  known loop gain.
+- The stability figure: a current step into the VCMI port reads the impedance's shape (a spike
+  through the decoupling resistor thirty times its settled value), not the loop, so the vcmi
+  bench steps 100 nA into vcma and reads VCMI. Limits from the same copy with capacitance added at
+  vcma (phi1) or on VCMI (phi2), the overshoot at 60 deg at each corner: phi1 26.5 to 31.8%, phi2
+  22.9 to 31.1%. One limit on the worse of the two phases cannot tell a sound loop from an
+  unstable one (phi1 of a 75 deg loop at ff_hot reads 26.3%), so each phase has its row, at the
+  lowest 60 deg point: 26.4% and 22.8%. The phi1 row has 0.1 point of margin at ff_hot.
+
+### Held phases and the bootstrapped S1
+- Seen: in an operating point the boot capacitor is not charged (it charges only across a phase
+  change), so in a held phi1 S1's gate sat at 1.18 V over an 0.8 V input at tt and S1 was nearly
+  off. The noise bench then read cs_ff 230 (the network has 4000 fF) and vn_in_uv 506.7 at
+  ss_cold, and a negative Cp at tt, which measure/noise.py refused (design review V2).
+- Fix: benches/held.inc holds each S1's boot capacitor at its charge (VDD in the off phase,
+  0.88 VDD in phi1, s1_vgs_min_v 0.82 to 0.89 VDD); the vcmi bench runs through a real phi2 to
+  phi1 change instead. Then the noise bench reads cs_ff 4001.9 and 65.9 uV at tt (61.8 uV at
+  ss_cold), below the 69.6 uV of the transmission-gate S1 (NMOS only, no PMOS excess noise).
+
+### Run time and tolerance (CI over its 30 minutes)
+- Seen: the bootstrapped switches and the follower slowed the channel family by about twice:
+  channel runs took 555 to 667 s and offset samples ~290 s at reltol 1e-4 (a whole `signoff run`
+  on a copy of the tree, eight runs side by side), and a 19 us steps run 20 minutes.
+- Kept: the steps bench takes three cycles a step (15 us).
+- Attempt 1: reltol 1e-3 on the channel and steps benches as they were: the power-up stopped with
+  "timestep too small" at 7.5 ns in the isolated p-well's diode (xs1p.xiso) at ss_cold, in the
+  channel bench at both vincm; with a 100 ns supply ramp the same at 77 ns.
+- Attempt 2: reltol 1e-3 with the clock and the inputs following the supply's 10 ns ramp, in the
+  channel, offset and steps benches. At ss_cold the figures moved by less than a tenth of their
+  margins (table below), and a clean-clone `.ci/run` of commit 9fda422 ran the channel runs in
+  ~200 s and the offset samples in ~115 s, but the channel at ff_cold, vincm 0.6 stopped at
+  5.04 ns in the same diode, and so did the offset bench at ff_cold and on mismatch samples 3, 4
+  and 30.
+- Attempt 3: gmin 1e-10 added: samples 3 and 4 then converged, the channel at ff_cold, vincm 0.6
+  stopped at 5.04 ns again (`signoff sim signoff/snesense.toml channel --corner ff_cold --at
+  vincm=0.6` and `offset --corner tt --samples 4`, on copies of the tree).
+- Attempt 4: the power-up at 1e-4 and the rest at 1e-3 by `stop`, `option reltol=1e-3` and
+  `resume`: ngspice keeps the first tolerance (a two-element deck took the same time points after
+  the resume whatever the new reltol).
+- Result: the three benches stay at the configuration's reltol 1e-4 with the inputs up before
+  VDD, and CI runs over its 30 minutes (the README's section Sign-off gives the time). A cheaper
+  power-up of the isolated p-wells, or fewer of them, is left to the noise work, which resizes S1.
+
+| bench, case | figure | reltol 1e-4 | reltol 1e-3 | a tenth of the margin |
+|---|---|---|---|---|
+| channel ss_cold 0.6 V | gain | 7.98577 | 7.98574 | 0.011 |
+| channel ss_cold 0.6 V | settle_ns | 158.46 | 158.84 | 4.2 |
+| channel ss_cold 0.6 V | fs_error_pct | 0.0965 | 0.0960 | 0.14 |
+| channel ss_cold 1.0 V | gain | 7.98579 | 7.9858 | 0.011 |
+| channel ss_cold 1.0 V | settle_ns | 143.46 | 143.84 | 5.7 |
+| offset tt sample 1 | offset_mv, tm_error_mv, tm_gain_mv | 0.5375, -0.0739, 149.834 | 0.5367, -0.0738, 149.859 | 0.25, 0.03, 0.43 |
+| offset tt sample 2 | offset_mv, tm_error_mv, tm_gain_mv | 0.2519, 0.2377, 149.661 | 0.2505, 0.2377, 149.662 | 0.25, 0.03, 0.43 |
+| steps ss_cold 0.6 V | cm_step_pct, vdd_step_pct | 0.0192, 0.0175 | 0.0180, 0.0175 | 0.018 |
+
+  The 1e-4 column is the whole-run copy (channel, offset) and a 19 us steps run; the 1e-3 column
+  is attempt 2 (steps with its inputs up before VDD).
+
+### Repairs of the landed work
+- The model's offset had the wrong sign. Charge at X, Xp minus Xn, phi1 to phi2: -Cs vin + dq_inj
+  = Ctot (Xp - Xn) - Cf vout, and the OTA holds Xp - Xn = -vos_ota - vout/A with vos_ota = V(Xn) -
+  V(Xp) at zero output, so the offset is -(vos_ota Ctot + dq_inj)/Cs. The offset_factor bench, with
+  +4 mV of skew in the model's convention, reads a signed ratio of -1.2241 against the model's
+  -1.228 from the same capacitances (ratio 0.9968; a model with the old sign reads -0.997).
+  `signoff sim signoff/snesense.toml offset_factor --corner tt`. The bench's second, held channel
+  that gives Cs and Ctot stopped the transient at 2 ps with 1 F probes; its probes go to 1 fF and
+  its sources to 0 before the transients. It costs 3 minutes more a run.
+- model/record.py died with a TypeError traceback on a string parameter and took chords on one
+  side only. The model's parameter check now refuses both with a one-line error.
+- The offset bench loaded a .vvp that only `make` built. It compiles rtl/sequencer.sv into its run
+  folder before the transient (d_cosim loads the file at the transient's first step); a file that
+  does not compile stops the run with iverilog's messages (a missing .vvp made d_cosim hang).
+- Two planted faults' headers said something false; they now say what the patch does and why
+  the named check fails (S2's PMOS on PH2 also shorts the bottom plates in phi1; the sense line
+  ends 1.2 um short and the SENN label lands on the SENP net).
