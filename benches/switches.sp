@@ -275,8 +275,9 @@ let r_vcmi_ohm = vecmax(mag(v(vcmib)))
 set p_ac = $curplot
 
 * S1, clocked from the operating point (off, Cb charged) through three cycles; Ron read late in the
-* third phi1, before PH1E falls at 1286 ns
-tran 1n 1350n
+* third phi1, before PH1E falls at 1286 ns; steps of at most 0.5 ns, since at the default 1 ns a run
+* with S2 on in phi1 (ff_cold, 0.6 V) stopped at S1's turn-off in the isolated p-well's diode
+tran 1n 1350n 0 0.5n
 * Ron as its mean over 1275..1285 ns
 let late = (time ge 1275n)*(time le 1285n)
 let rp = (v(inpa0) - v(bpa0))/i(v1pa0)
