@@ -68,12 +68,17 @@ datasheet: setup ## doc/datasheet.md and its curves from the reports of the last
 
 crossings: layout ## the short benches and the channel at the crossings CI leaves out; writes doc/crossings.md (not in CI)
 	@mkdir -p build/crossings
-	@set -e; for b in $(CROSS_BENCHES); do \
-	  signoff sim $(CROSS) $$b --corner $(CROSSINGS) -j 4 --out build/crossings/$$b | tee build/crossings/$$b.log; done
+# signoff sim exits non-zero on a missed row (s1_stress is pending) as on a run without a value:
+# every bench runs, and crossings/table.py marks each miss and stops on a missing value
+	@for b in $(CROSS_BENCHES); do \
+	  signoff sim $(CROSS) $$b --corner $(CROSSINGS) -j 4 --out build/crossings/$$b | tee build/crossings/$$b.log \
+	  || echo "crossings: $$b: signoff sim exited non-zero; crossings/table.py judges its values"; done
 	signoff sim $(CROSS) headroom --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,$(CROSSINGS) -j 4 \
-	  --out build/crossings/headroom | tee build/crossings/headroom.log
+	  --out build/crossings/headroom | tee build/crossings/headroom.log \
+	  || echo "crossings: headroom: signoff sim exited non-zero; crossings/table.py judges its values"
 	signoff sim $(CROSS) channel --corner $(CROSSINGS) --at vincm=0.6 -j 6 --out build/crossings/channel \
-	  | tee build/crossings/channel.log
+	  | tee build/crossings/channel.log \
+	  || echo "crossings: channel: signoff sim exited non-zero; crossings/table.py judges its values"
 	$(PY) crossings/table.py
 
 corners: layout  ## the project rows that CI runs at fewer corners, at all five; writes doc/corners.md (not in CI)

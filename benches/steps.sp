@@ -4,19 +4,22 @@ snesense steps: the first sample after an input common-mode step and after a sup
 .param tper=500n
 
 * steps: the input common mode moves 100 mV toward mid-range and back, then VDD moves 50 mV
-* inside 1.08..1.32 V and back; each pair lands first in mid-phi2, then 100 ns before S3 opens
+* inside 1.08..1.32 V and back; each pair lands first in mid-phi2, then 100 ns before S3 opens.
+* Clock period n runs from n x tper, phi1 first. A step's first sampling reading and two more
+* come before the next step reaches any; a step in mid-phi2 also reaches the reading of the phi2
+* it lands in, so it comes four periods after the step before it, a step in phi1 three
 .param dcm={vincm < 0.8 ? 0.1 : -0.1}
 .param dvdd={vdd + 0.05 <= 1.32 ? 0.05 : -0.05}
 .param tedge=5n
 .param tmid={tper*3/4}
 .param tlate={tper/2-100n}
 
-* supply, on at t = 0 in 10 ns; steps in cycles 18, 21 (mid-phi2) and 25, 28 (late phi1)
+* supply, on at t = 0 in 10 ns; steps in periods 19, 23 (mid-phi2) and 27, 30 (late phi1)
 VDD vdd 0 PWL(0 0 10n {vdd}
-+ {17*tper+tmid} {vdd} {17*tper+tmid+tedge} {vdd+dvdd}
-+ {20*tper+tmid} {vdd+dvdd} {20*tper+tmid+tedge} {vdd}
-+ {24*tper+tlate} {vdd} {24*tper+tlate+tedge} {vdd+dvdd}
-+ {27*tper+tlate} {vdd+dvdd} {27*tper+tlate+tedge} {vdd})
++ {19*tper+tmid} {vdd} {19*tper+tmid+tedge} {vdd+dvdd}
++ {23*tper+tmid} {vdd+dvdd} {23*tper+tmid+tedge} {vdd}
++ {27*tper+tlate} {vdd} {27*tper+tlate+tedge} {vdd+dvdd}
++ {30*tper+tlate} {vdd+dvdd} {30*tper+tlate+tedge} {vdd})
 
 * reference current, 10 MOhm, from its own rail
 VREFSUP vrefsup 0 {vdd}
@@ -31,12 +34,12 @@ RCMR vcmref_s vcmref 50
 VCLK clk_s 0 PULSE({vdd} 0 {tper/2} 1n 1n {tper/2-1n} {tper})
 RCLK clk_s clk 100
 
-* input: +25 mV held; common-mode steps in cycles 6, 9 (mid-phi2) and 13, 16 (late phi1)
+* input: +25 mV held; common-mode steps in periods 5, 9 (mid-phi2) and 13, 16 (late phi1)
 VCM vcm 0 PWL(0 {vincm}
 + {5*tper+tmid} {vincm} {5*tper+tmid+tedge} {vincm+dcm}
-+ {8*tper+tmid} {vincm+dcm} {8*tper+tmid+tedge} {vincm}
-+ {12*tper+tlate} {vincm} {12*tper+tlate+tedge} {vincm+dcm}
-+ {15*tper+tlate} {vincm+dcm} {15*tper+tlate+tedge} {vincm})
++ {9*tper+tmid} {vincm+dcm} {9*tper+tmid+tedge} {vincm}
++ {13*tper+tlate} {vincm} {13*tper+tlate+tedge} {vincm+dcm}
++ {16*tper+tlate} {vincm+dcm} {16*tper+tlate+tedge} {vincm})
 BINP inp_s 0 V = v(vcm) + 12.5m
 BINN inn_s 0 V = v(vcm) - 12.5m
 RINP inp_s inp 50
@@ -60,7 +63,7 @@ XDUT vdd 0 inp inn outp outn toutp toutn clk iref vcmref tm_ofs tm_inj buf_en sn
 .control
 set num_threads=1
 save v(clk) v(outp) v(outn) v(inp) v(inn) v(vdd)
-tran 0.2n 15.01u 0 1n uic
+tran 0.2n 16.51u 0 1n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=8

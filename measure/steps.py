@@ -3,8 +3,12 @@
     python3 measure/steps.py [PATH]     (PATH default: $SIGNOFF_DIR/steps.dat)
 
 The differential input is held while the input common mode or VDD steps. A step's error is the
-first reading it reaches minus the reading settled at the new level (the last before the next
-step, at the same input), as % of FS. Cycles and readings are those of measure/channel.py.
+worst of the readings it reaches first, minus the reading settled at the new level, as % of FS.
+A step that lands in cycle k-1's phi2 reaches two: reading k-1, read at the end of that phi2
+(a supply step moves the output there), and reading k, the first to sample after it; a step in
+cycle k's phi1 reaches reading k. The settled reading is the last before the next step reaches
+any, and it and the one before it, both after the judged ones, agree within SETTLED_PCT.
+Cycles and readings are those of measure/channel.py.
 """
 
 import argparse
@@ -24,7 +28,8 @@ CM_STEP_MIN_V = 0.050       # a common-mode change between two sampled cycles ab
 VDD_STEP_MIN_V = 0.025      # likewise for VDD
 SETTLED_PCT = 0.02          # settled: two readings in a row within 0.02% of FS (a tenth of the row)
 VIN_HELD_V = 1e-3           # the held differential input may not move more than this
-AFTER_STEP = 3              # cycles from a step to the next: the first reading and two settled ones
+AFTER_STEP = 3              # from a step's first sampling cycle to the next step's first reading:
+                            # that cycle and two settled ones
 ARRIVALS = ("phi1", "phi2")
 
 COLUMNS = dict(channel.COLUMNS)
@@ -94,6 +99,11 @@ def settled(vout, k):
     return abs(vout[k] - vout[k - 1]) <= SETTLED_PCT / 100.0 * FS_V
 
 
+def first_reached(s):
+    """The first reading a step can move: k-1 for a step in cycle k-1's phi2, else k."""
+    return s["k"] - 1 if s["arrival"] == "phi2" else s["k"]
+
+
 def step_errors(d):
     """Every step's error (% of FS, signed), with its kind, direction and arrival."""
     cyc = channel.cycles(d, warmup=0)
@@ -101,22 +111,23 @@ def step_errors(d):
     steps = find_steps(d, cyc, v)
     if not steps:
         raise MeasureError("no step found")
-    first = steps[0]["k"]
+    first = first_reached(steps[0])
     if first < 2 or not settled(v["vout"], first - 1):
         raise MeasureError(f"not settled from power-up before the first step (cycle {first})")
     out = []
     for n, s in enumerate(steps):
-        k = s["k"]
-        end = steps[n + 1]["k"] if n + 1 < len(steps) else len(cyc)
+        k, a = s["k"], first_reached(s)
+        end = first_reached(steps[n + 1]) if n + 1 < len(steps) else len(cyc)
         if end - k < AFTER_STEP:
-            raise MeasureError(f"{s['kind']} step at cycle {k}: {end - k} cycles before the next, "
-                               f"need {AFTER_STEP}")
+            raise MeasureError(f"{s['kind']} step at cycle {k}: {end - k} cycles before the next "
+                               f"reaches a reading, need {AFTER_STEP}")
         ref = end - 1
         if not settled(v["vout"], ref):
             raise MeasureError(f"{s['kind']} step at cycle {k}: not settled by cycle {ref}")
-        if np.max(np.abs(v["vin"][k:end] - v["vin"][k])) > VIN_HELD_V:
+        if np.max(np.abs(v["vin"][a:end] - v["vin"][a])) > VIN_HELD_V:
             raise MeasureError(f"{s['kind']} step at cycle {k}: the differential input moved")
-        error = (v["vout"][k] - v["vout"][ref]) / FS_V * 100.0
+        errors = [v["vout"][j] - v["vout"][ref] for j in range(a, k + 1)]
+        error = max(errors, key=abs) / FS_V * 100.0
         direction = "rise" if s["after"] > s["before"] else "fall"
         out.append(dict(s, direction=direction, error_pct=float(error), ref=ref))
     return out

@@ -25,11 +25,12 @@ RAMP = 5e-9
 VCLK = 1.2
 VIN = 0.025
 V_SETTLED = 0.2         # reading at a settled level
-N = 32                  # complete cycles
+N = 34                  # complete cycles
 
-# steps: (kind, first cycle that samples it, arrival); cycle k's phi1 starts at T0 + k T
-PLAN = [("cm", 5, "phi2"), ("cm", 9, "phi2"), ("cm", 13, "phi1"), ("cm", 16, "phi1"),
-        ("vdd", 19, "phi2"), ("vdd", 22, "phi2"), ("vdd", 25, "phi1"), ("vdd", 28, "phi1")]
+# steps: (kind, first cycle that samples it, arrival); cycle k's phi1 starts at T0 + k T; as the
+# bench, three cycles from a step's first sampling cycle to the next step's first reading
+PLAN = [("cm", 5, "phi2"), ("cm", 9, "phi2"), ("cm", 12, "phi1"), ("cm", 15, "phi1"),
+        ("vdd", 19, "phi2"), ("vdd", 23, "phi2"), ("vdd", 26, "phi1"), ("vdd", 29, "phi1")]
 Z = [0.0] * len(PLAN)
 
 
@@ -54,12 +55,14 @@ def ramps(t, base, moves):
     return v
 
 
-def make_dat(path, errors, plan=PLAN, powerup=(0.0, 0.0), settle=None, n=N, vdd_moves=None,
-             cm_moves=None, vin_jump=None, columns=None, garble=None):
-    """Write a steps.dat: `errors[i]` (V) is the excess of the first reading after step i.
+def make_dat(path, errors, plan=PLAN, powerup=(0.0, 0.0), settle=None, pre=None, n=N,
+             vdd_moves=None, cm_moves=None, vin_jump=None, columns=None, garble=None):
+    """Write a steps.dat: `errors[i]` (V) is the excess of the first reading that samples after step i.
 
-    powerup: excess of the two readings before the first step; settle: {step index: excess of
-    the reading two cycles after it}; vin_jump: (cycle, dv) moves the held input.
+    powerup: excess of the two readings before the first step reaches one; settle: {step index:
+    excess of the reading one cycle after its first sampling one}; pre: {step index: excess of
+    the reading before its first sampling one, read in the phi2 that a phi2 step lands in};
+    vin_jump: (cycle, dv) moves the held input.
     """
     t = np.unique(np.concatenate((np.arange(0.0, T0 + (n + 1) * T + 20e-9, 0.5e-9),
                                   [r_edge(k) + s for k in range(n + 2) for s in (-1e-9, 0.0)])))
@@ -81,13 +84,15 @@ def make_dat(path, errors, plan=PLAN, powerup=(0.0, 0.0), settle=None, n=N, vdd_
     vdd = ramps(t, 1.08, vdd_moves if vdd_moves is not None else vdd_list)
 
     reading = np.full(n + 1, V_SETTLED)
-    first = plan[0][1]
+    first = plan[0][1] - (plan[0][2] == "phi2")
     reading[first - 2] += powerup[0]
     reading[first - 1] += powerup[1]
     for i, (_, k, _) in enumerate(plan):
         reading[k] += errors[i]
         if settle and i in settle:
-            reading[k + 2] += settle[i]
+            reading[k + 1] += settle[i]
+        if pre and i in pre:
+            reading[k - 1] += pre[i]
     vout = np.full_like(t, V_SETTLED)
     for k in range(n + 1):
         vout[t >= r_edge(k) + 10e-9] = reading[k]
@@ -159,8 +164,8 @@ def test_worst_in_both_orders(tmp_path, errors, cm_worst, vdd_worst):
 
 def test_arrival_is_told_apart(tmp_path):
     # the same error on the first cm step, landing in phi2 or in phi1, goes to its own name
-    plan = list(PLAN)
-    plan[0], plan[2] = ("cm", 5, "phi1"), ("cm", 13, "phi2")
+    plan = [("cm", 5, "phi1"), ("cm", 9, "phi2"), ("cm", 13, "phi2"), ("cm", 16, "phi1"),
+            ("vdd", 20, "phi2"), ("vdd", 24, "phi2"), ("vdd", 27, "phi1"), ("vdd", 30, "phi1")]
     f = figures(tmp_path, [0.8e-3] + Z[1:], plan=plan)
     assert f["cm_rise_phi1_pct"] == pytest.approx(pct(0.8e-3), rel=1e-6)
     assert f["cm_rise_phi2_pct"] == pytest.approx(0.0, abs=1e-9)
@@ -172,6 +177,32 @@ def test_reference_is_the_settled_reading(tmp_path):
     assert f["cm_step_pct"] == pytest.approx(pct(0.8e-3), rel=1e-6)
 
 
+def test_phi2_step_reaches_the_reading_it_lands_in(tmp_path):
+    # a supply step in mid-phi2 moves the reading read at the end of that phi2
+    f = figures(tmp_path, Z, pre={4: 0.6e-3})
+    assert f["vdd_rise_phi2_pct"] == pytest.approx(pct(0.6e-3), rel=1e-6)
+    assert f["vdd_step_pct"] == pytest.approx(pct(0.6e-3), rel=1e-6)
+    assert f["cm_fall_phi1_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("pre, first, worst", [
+    (0.3e-3, -0.5e-3, -0.5e-3),
+    (-0.5e-3, 0.3e-3, -0.5e-3),
+])
+def test_worst_of_the_two_readings_in_both_orders(tmp_path, pre, first, worst):
+    errors = list(Z)
+    errors[5] = first
+    f = figures(tmp_path, errors, pre={5: pre})
+    assert f["vdd_fall_phi2_pct"] == pytest.approx(pct(worst), rel=1e-6)
+
+
+def test_next_step_does_not_move_the_reference(tmp_path):
+    # the cm step before a phi2 supply step is judged against a reading the supply step has not
+    # reached: 0.5 mV on the reading the supply step lands in leaves the cm figure at zero
+    f = figures(tmp_path, Z, pre={4: 0.5e-3})
+    assert f["cm_step_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
 # refusals
 
 def test_refuses_unsettled_powerup(tmp_path):
@@ -180,13 +211,15 @@ def test_refuses_unsettled_powerup(tmp_path):
 
 
 def test_refuses_unsettled_step(tmp_path):
-    plan = [("cm", 5, "phi2"), ("cm", 8, "phi2")] + PLAN[2:]
     with pytest.raises(MeasureError, match="not settled"):
-        figures(tmp_path, Z, plan=plan, settle={0: 0.5e-3})
+        figures(tmp_path, Z, settle={0: 0.5e-3})
 
 
-def test_refuses_steps_too_close(tmp_path):
-    plan = [("cm", 5, "phi2"), ("cm", 7, "phi2")] + PLAN[2:]
+@pytest.mark.parametrize("second", [("cm", 7, "phi2"), ("cm", 8, "phi2"), ("cm", 7, "phi1")])
+def test_refuses_steps_too_close(tmp_path, second):
+    # three cycles from cycle 5 to the next step's first reading: a phi2 step sampled first in
+    # cycle 8 reaches reading 7 and is one too close
+    plan = [("cm", 5, "phi2"), second] + PLAN[2:]
     with pytest.raises(MeasureError, match="cycles before the next"):
         figures(tmp_path, Z, plan=plan)
 

@@ -160,9 +160,11 @@ is one probe of the charge that S3 leaves on X, (Cs v_cs + Cf v_cf - Cp v_x)/Cs 
 (vn_phi1_q_uv), with Cs and Cp from an ac run of the same held network; the amplification
 phase's output noise, referred to the input by 1/8 (vn_phi2_uv), adds in power. Beside it the
 model's kT/C term at the same capacitances, sqrt(2 k T (Cs + Cf + Cp))/Cs (vn_ktc_model_uv).
-The probe reads 1.10 to 1.19 times the kT/C term: the kit's lv PMOS model carries a thermal-noise
-factor of 1.85, and the switches' induced gate noise adds above 10 GHz. From the run named under
-Figures:
+The probe reads 1.05 to 1.07 times the kT/C term with S1 an NMOS alone (1.10 to 1.19 with the
+earlier transmission gate, whose PMOS half the kit models with a thermal-noise factor of 1.85);
+the rest of the excess is not split further. The bench holds each S1's boot capacitor at its
+charge in each phase (benches/held.inc), since an operating point leaves it uncharged. From the
+run named under Figures:
 
 @noise
 
@@ -172,15 +174,15 @@ Figures:
 of a shunt drop between 2 and 24 mV in load levels of random length (fixed seed), through the
 model with the block figures of that run, an OTA offset of 1.6 mV (about three times the
 ota_offset row's sigma), the model's kT/C noise on every sample, and the firmware's subtraction
-of the mean of 16 test-mode readings. From `make record` at commit ef9e383 (model bench at tt,
-model_agreement 0.0005 points):
+of the mean of 16 test-mode readings. From `make record` at commit b3d06de (model bench at tt,
+model_agreement 0.0008 points):
 
 | figure | value |
 |---|---|
-| channel offset, input-referred | 1964.8 uV |
-| offset left after the subtraction | -6.8 uV |
-| reading minus drop: rms, largest, mean | 56.6, 251.9, -24.0 uV |
-| gain error at the record's levels (model) | -0.119 % |
+| channel offset, input-referred | -1964.9 uV |
+| offset left after the subtraction | -11.4 uV |
+| reading minus drop: rms, largest, mean | 56.5, 251.8, -24.0 uV |
+| gain error at the record's levels (model) | -0.120 % |
 | kT/C noise a sample (model) | 50.4 uV rms |
 
 The rms error is the kT/C noise a sample with the gain error on the drop; the mean is the gain

@@ -377,7 +377,10 @@ core on, the core is its extraction unless a line says schematic.
 - Cause: as in the model bench's section above, S1 near threshold at 0.6 V and VCMI's 36 kOhm.
 - Fix: the two sections below. Then (the same bench with four cycles a step, ss_cold): cm_step
   0.0192% and 0.0196% of FS, vdd_step 0.0175% and 0.0174% at vincm 0.6 and 1.0 V; the worst case
-  is the falling (0.6 V) or rising (1.0 V) step landing 100 ns before S3 opens.
+  is the falling (0.6 V) or rising (1.0 V) step landing 100 ns before S3 opens. These figures,
+  and those of the steps row in the tolerance table below, are of the first steps script, whose
+  reference reading carried the next supply step (section The steps figures read the next supply
+  step, below).
 
 ### S1 bootstrapped: the first gate pull-down over-stressed its gate-VDD device
 - Seen (a scratch deck of one S1 into 4 pF, 1 ns edges through 100 Ohm, ss_cold, IN 1.0 V): with
@@ -479,6 +482,16 @@ core on, the core is its extraction unless a line says schematic.
 - Attempt 4: the power-up at 1e-4 and the rest at 1e-3 by `stop`, `option reltol=1e-3` and
   `resume`: ngspice keeps the first tolerance (a two-element deck took the same time points after
   the resume whatever the new reltol).
+- Attempt 5: reltol 1e-3 with one more option, on the channel bench at ff_cold, vincm 0.6 (a copy
+  of the run's deck): itl4 100 and 1000, KLU, abstol 1e-14, vntol 1e-5 or 1e-7, pivtol 1e-20 with
+  pivrel 1e-5, and method trap each stopped at 5.04 ns in the same diode; rshunt 1e12 passed the
+  power-up and stopped at 1.50 us (S1's turn-on) in the p-well's forward diode, and with gmin
+  1e-11 and rshunt 1e11 at 2.00 us. chgtol 1e-16 and 1e-15 ran through, but took more time
+  points than reltol 1e-4 (2 us: 10570 against 8474; the whole 6 us at chgtol 1e-15: 16204
+  accepted, 3 min 40 s; reltol 3e-4 alone: 13736 accepted, 3 min 34 s, four runs side by side),
+  so none of them saves time. In each stop the p-well's node was inside the rails (a save of cb,
+  ct, g and x up to the stop): the trouble is the convergence of the kit's well diodes (one with
+  n = 100, one with 500 kOhm of series resistance and no capacitance), not a forward junction.
 - Result: the three benches stay at the configuration's reltol 1e-4 with the inputs up before
   VDD, and CI runs over its 30 minutes (the README's section Sign-off gives the time). A cheaper
   power-up of the isolated p-wells, or fewer of them, is left to the noise work, which resizes S1.
@@ -496,6 +509,49 @@ core on, the core is its extraction unless a line says schematic.
 
   The 1e-4 column is the whole-run copy (channel, offset) and a 19 us steps run; the 1e-3 column
   is attempt 2 (steps with its inputs up before VDD).
+
+### The planted S2 fault stopped the switches bench
+- Seen (clean-clone `.ci/run` of commit 494ab2b): the faults check failed. With the patch of S2's
+  PMOS on PH2, the switches bench at ff_cold, vincm 0.6 stopped at 1.2906 us, S1's turn-off, in
+  the isolated p-well's forward diode (timestep too small), so switch_s2 gave no value instead of
+  a failing one. A save of the p-well's node up to the stop: it falls from 0.605 to 0.413 V, well
+  inside the rails.
+- Fix: the switches bench's transient takes steps of at most 0.5 ns (ngspice's default there is
+  1 ns). With the patch every run gives a value and switch_s2 fails in 6 of the 10; without it the
+  bench's five rows read as in the CI run to the printed digits (`signoff sim
+  signoff/snesense.toml switches --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on copies of the
+  tree, with and without the patch).
+
+### One long run alone at the end of CI
+- Seen (the same CI run, 35.6 min with other runs on the machine): signoff starts runs in the
+  order of the rows, and offset_factor's single run (452 s) started after the phases runs and
+  ran alone for its last ~4 minutes.
+- Fix: offset_factor's row stands right after the step rows in signoff/snesense.toml.
+
+### `make crossings` stopped at the first missed row
+- Seen: the target ran its benches under `set -e`, and signoff sim exits non-zero on a missed
+  row as on a run without a value, so the switches bench's s1_stress (pending, 1.0064 VDD at
+  ss_cold_bcs) stopped it before the vcmi, headroom and channel runs.
+- Fix: every bench runs; crossings/table.py marks each missed row in the table and stops on a
+  missing value.
+
+### The steps figures read the next supply step
+- Seen (`make corners` on commit b3d06de): the steps bench at ss_hot, both vincm, gave no value:
+  "cm step at cycle 14: not settled by cycle 16". A 50 mV supply step moves the settled reading
+  by 0.41 mV at ss_hot (0.08 mV at ss_cold, 0.02 mV at tt), and one landing in mid-phi2 moves it
+  in the reading read at the end of that phi2, one cycle before the first reading that samples
+  after it. The script took that reading as the settled reference of the step before: at
+  ss_cold the CI figures cm_step 0.0179% and 0.0205%, vdd_step 0.0174% and 0.0174% were that
+  shift (reading 14 minus reading 16, -71.5 uV at vincm 0.6), not the steps' errors; the readings
+  that sampled after each step were within 8 uV of their settled level (vincm 0.6).
+- Fix: measure/steps.py takes a step that lands in cycle k-1's phi2 as reaching readings k-1 and
+  k and judges the worse; the settled reference is the last reading before the next step reaches
+  any, and it and the one before it must both come after the judged ones. The bench gives four
+  periods before each step that lands in mid-phi2 (16.5 us). Tests: a supply step's error on the
+  reading it lands in, the worse of the two readings in both orders, a shift on the next step's
+  first reading that leaves the step before at zero, and steps too close; the first script
+  fails seven of the new tests.
+- Then (`signoff sim signoff/snesense.toml steps` at the five corners, both vincm): @STEPS@
 
 ### Repairs of the landed work
 - The model's offset had the wrong sign. Charge at X, Xp minus Xn, phi1 to phi2: -Cs vin + dq_inj
