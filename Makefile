@@ -83,8 +83,11 @@ crossings: layout ## the short benches and the channel at the crossings CI leave
 
 corners: layout  ## the project rows that CI runs at fewer corners, at all five; writes doc/corners.md (not in CI)
 	@mkdir -p build/corners
-	signoff sim $(CONFIG) steps --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 8 --out build/corners/steps \
-	  | tee build/corners/steps.log
+# the two step benches side by side, four cores each
+	@s=0; for b in steps_cm steps_vdd; do \
+	  signoff sim $(CONFIG) $$b --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4 --out build/corners/$$b \
+	    > build/corners/$$b.log 2>&1 & done; \
+	  for j in 1 2; do wait -n || s=1; done; cat build/corners/steps_cm.log build/corners/steps_vdd.log; exit $$s
 	$(PY) doc/corners.py
 
 clean:           ## remove build/

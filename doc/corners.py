@@ -12,10 +12,11 @@ ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "corners"
 CONFIG = ROOT / "signoff" / "snesense.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-BENCHES = ("steps",)
+BENCHES = ("steps_cm", "steps_vdd")
 CASES = {           # bench -> signed per-case figures that its runs print, in the order shown
-    "steps": ("cm_rise_phi2_pct", "cm_fall_phi2_pct", "cm_rise_phi1_pct", "cm_fall_phi1_pct",
-              "vdd_rise_phi2_pct", "vdd_fall_phi2_pct", "vdd_rise_phi1_pct", "vdd_fall_phi1_pct"),
+    "steps_cm": ("cm_rise_phi2_pct", "cm_fall_phi2_pct", "cm_rise_phi1_pct", "cm_fall_phi1_pct"),
+    "steps_vdd": ("vdd_rise_phi2_pct", "vdd_fall_phi2_pct", "vdd_rise_phi1_pct",
+                  "vdd_fall_phi1_pct"),
 }
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 

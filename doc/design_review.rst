@@ -163,9 +163,9 @@ unless a line names another; their figures are in the snesense datasheet, sectio
      - high
      - VCMI from a flipped voltage follower (217 to 319 Ohm to 4.5 MHz); the bound on the series
        path, (Ron_S1 + Ron_S3 + 2 R_VCMI) x 12 pF <= 35 ns
-     - rows cm_path (benches/switches.sp, 19.4 to 28.5 ns), cm_step and vdd_step at ss_cold
-       (benches/steps.sp, measure/steps.py); all five corners in the table of project rows at every corner in doc/
-       (``make corners``)
+     - rows cm_path (benches/switches.sp, 19.4 to 28.5 ns), cm_step and vdd_step at ss_hot, where
+       they bind (benches/steps.sp, measure/steps.py, tests/test_steps_measure.py); all five
+       corners in the corners table in doc/ (``make corners``)
    * - B2
      - A step landing in phi1 is misread whatever VCMI does: 6% of FS 100 ns before S3 opens, with
        an ideal VCMI
@@ -251,5 +251,6 @@ unless a line names another; their figures are in the snesense datasheet, sectio
    * - V5
      - The steps bench cost ~19 minutes of CPU a run at reltol 1e-4
      - low
-     - Three cycles a step (15 us); reltol 1e-3 dropped (B4)
+     - Three periods before a step in phi1 and four before one in mid-phi2 (16.5 us); reltol 1e-3
+       dropped (B4)
      - the clean-clone CI time; Design failures and attempts, section Run time and tolerance

@@ -2,7 +2,8 @@
 
     python3 measure/steps.py [PATH]     (PATH default: $SIGNOFF_DIR/steps.dat)
 
-The differential input is held while the input common mode or VDD steps. A step's error is the
+The differential input is held while the input common mode or VDD steps (benches steps_cm and
+steps_vdd). A step's error is the
 worst of the readings it reaches first, minus the reading settled at the new level, as % of FS.
 A step that lands in cycle k-1's phi2 reaches two: reading k-1, read at the end of that phi2
 (a supply step moves the output there), and reading k, the first to sample after it; a step in
@@ -134,10 +135,14 @@ def step_errors(d):
 
 
 def figures(d):
-    """Worst |error| of each kind, and each step's signed error, in the order printed."""
+    """Worst |error| of each kind stepped, and each step's signed error, in the order printed.
+
+    A record may step the common mode, VDD or both (the steps_cm and steps_vdd benches step one
+    each); each kind it steps needs both directions with both arrivals.
+    """
     errors = step_errors(d)
     fig = {}
-    for kind in ("cm", "vdd"):
+    for kind in [k for k in ("cm", "vdd") if any(e["kind"] == k for e in errors)]:
         mine = [e for e in errors if e["kind"] == kind]
         cases = {(e["direction"], e["arrival"]) for e in mine}
         wanted = {(r, a) for r in ("rise", "fall") for a in ARRIVALS}

@@ -12,13 +12,13 @@ import corners  # noqa: E402
 CONFIG = """
 [[spec]]
 name = "cm_step"
-figure = "steps.cm_step_pct"
+figure = "steps_cm.cm_step_pct"
 max = 0.2
 unit = "% of FS"
 
 [[spec]]
 name = "vdd_step"
-figure = "steps.vdd_step_pct"
+figure = "steps_cm.vdd_step_pct"
 max = 0.2
 unit = "% of FS"
 
@@ -31,11 +31,11 @@ max = 8.12
 
 
 def make_runs(tmp_path, cm=None, skip=None, garble=None):
-    """Runs of the steps bench at every corner and both input CMs; cm: {(corner, vincm): value}."""
+    """Runs of a steps_cm bench that prints both rows, at every corner and both input CMs; cm: {(corner, vincm): value}."""
     config = tmp_path / "snesense.toml"
     config.write_text(CONFIG)
     runs = tmp_path / "runs"
-    spec = runs / "steps" / "spec"
+    spec = runs / "steps_cm" / "spec"
     spec.mkdir(parents=True)
     lines = ["row,where,value,unit,netlist"]
     for corner in corners.CORNERS:
@@ -45,10 +45,10 @@ def make_runs(tmp_path, cm=None, skip=None, garble=None):
             value = (cm or {}).get((corner, vincm), 0.05)
             lines.append(f"cm_step,{corner} vincm={vincm},{value},% of FS,extracted")
             lines.append(f"vdd_step,{corner} vincm={vincm},0.01,% of FS,extracted")
-            folder = spec / "steps" / f"{corner}_vincm_{vincm}"
+            folder = spec / "steps_cm" / f"{corner}_vincm_{vincm}"
             folder.mkdir(parents=True)
             log = ["ngspice noise", f"cm_step_pct = {value}", "vdd_step_pct = 0.01"]
-            log += [f"{c} = {-0.01 if 'fall' in c else 0.02}" for c in corners.CASES["steps"]]
+            log += [f"{c} = {-0.01 if 'fall' in c else 0.02}" for c in corners.CASES["steps_cm"]]
             if garble == (corner, vincm):
                 log[-1] = log[-1].replace("0.0", "0.x")
             (folder / "run.log").write_text("\n".join(log) + "\n")
@@ -58,7 +58,7 @@ def make_runs(tmp_path, cm=None, skip=None, garble=None):
 
 def test_rows_and_status(tmp_path):
     runs, config = make_runs(tmp_path, cm={("ss_cold", "0.6"): 0.25})
-    lines = corners.table("steps", runs, config)
+    lines = corners.table("steps_cm", runs, config)
     assert "| cm_step | <= 0.2 % of FS | ss_cold vincm=0.6 | 0.25 | missed |" in lines
     assert "| cm_step | <= 0.2 % of FS | ss_cold vincm=1.0 | 0.05 | met |" in lines
     assert "| vdd_step | <= 0.2 % of FS | ff_hot vincm=1.0 | 0.01 | met |" in lines
@@ -67,17 +67,16 @@ def test_rows_and_status(tmp_path):
 
 def test_status_at_the_limit_both_sides(tmp_path):
     runs, config = make_runs(tmp_path, cm={("tt", "0.6"): 0.2, ("tt", "1.0"): 0.2001})
-    lines = corners.table("steps", runs, config)
+    lines = corners.table("steps_cm", runs, config)
     assert "| cm_step | <= 0.2 % of FS | tt vincm=0.6 | 0.2 | met |" in lines
     assert "| cm_step | <= 0.2 % of FS | tt vincm=1.0 | 0.2001 | missed |" in lines
 
 
 def test_cases_signed(tmp_path):
     runs, config = make_runs(tmp_path)
-    lines = corners.table("steps", runs, config)
+    lines = corners.table("steps_cm", runs, config)
     row = [s for s in lines if s.startswith("| ff_cold vincm=0.6 |")]
-    assert row == ["| ff_cold vincm=0.6 | +0.0200 | -0.0100 | +0.0200 | -0.0100 | +0.0200 | -0.0100 "
-                   "| +0.0200 | -0.0100 |"]
+    assert row == ["| ff_cold vincm=0.6 | +0.0200 | -0.0100 | +0.0200 | -0.0100 |"]
 
 
 def test_window_limit_text():
@@ -91,19 +90,19 @@ def test_window_limit_text():
 def test_missing_corner_fails(tmp_path):
     runs, config = make_runs(tmp_path, skip="ss_hot")
     with pytest.raises(corners.CornersError, match="no value at ss_hot"):
-        corners.table("steps", runs, config)
+        corners.table("steps_cm", runs, config)
 
 
 def test_missing_runs_fail(tmp_path):
     runs, config = make_runs(tmp_path)
     with pytest.raises(corners.CornersError, match="missing"):
-        corners.table("steps", tmp_path / "elsewhere", config)
+        corners.table("steps_cm", tmp_path / "elsewhere", config)
 
 
 def test_garbled_log_fails(tmp_path):
     runs, config = make_runs(tmp_path, garble=("tt", "1.0"))
-    with pytest.raises(corners.CornersError, match="not a number|no vdd_fall_phi1_pct"):
-        corners.table("steps", runs, config)
+    with pytest.raises(corners.CornersError, match="not a number|no cm_fall_phi1_pct"):
+        corners.table("steps_cm", runs, config)
 
 
 def test_no_row_for_bench_fails(tmp_path):

@@ -225,8 +225,19 @@ def test_refuses_steps_too_close(tmp_path, second):
 
 
 def test_refuses_a_missing_case(tmp_path):
+    two = [(step_time(19, "phi2"), 0.05), (step_time(23, "phi2"), -0.05)]
     with pytest.raises(MeasureError, match="vdd steps"):
-        figures(tmp_path, Z, vdd_moves=[])
+        figures(tmp_path, Z, vdd_moves=two)
+
+
+@pytest.mark.parametrize("kind", ["cm", "vdd"])
+def test_one_kind_a_record(tmp_path, kind):
+    # steps_cm and steps_vdd each step one kind: only its figures are printed
+    plan = [p for p in PLAN if p[0] == kind]
+    errors = [0.4e-3, 0, 0, 0]
+    f = figures(tmp_path, errors, plan=plan)
+    assert f[f"{kind}_step_pct"] == pytest.approx(pct(0.4e-3), rel=1e-6)
+    assert not any(name.startswith("vdd" if kind == "cm" else "cm") for name in f)
 
 
 def test_refuses_both_at_once(tmp_path):

@@ -528,6 +528,20 @@ core on, the core is its extraction unless a line says schematic.
   ran alone for its last ~4 minutes.
 - Fix: offset_factor's row stands right after the step rows in signoff/snesense.toml.
 
+### The isolated p-wells' diodes stopped runs at 1e-4 too
+- Seen (`make corners` on commit b3d06de): the steps bench at ff_cold, vincm 1.0 stopped at
+  12.0 us, S1's turn-on, with timestep too small in the p-well's forward diode, as the planted S2
+  fault's switches run had (section above). The same deck stopped at the same instant again.
+- Tried, each on a copy of that deck and on the switches run of the S2 fault at ff_cold, 0.6 V
+  with its first 1 ns steps (which stops at 1.29 us): reltol 1e-5, itl4 50 and method trap stopped
+  the switches run at the same instant; gmin 1e-10 ran it through but stopped the steps deck at
+  14.5 us on a phase line; chgtol 1e-16 and trtol 1 ran the switches run through; rshunt 1e12 ran
+  both through (the steps deck in 11 min, 50973 time points; the failing one reached 12 us in
+  8 min).
+- Fix: rshunt=1e12 in the configuration's options, for every bench: 1 pA at 1 V from each node,
+  below the leakage of any junction here. The clean-clone CI run after it reads every row as the
+  run before it (the README's section Sign-off).
+
 ### `make crossings` stopped at the first missed row
 - Seen: the target ran its benches under `set -e`, and signoff sim exits non-zero on a missed
   row as on a run without a value, so the switches bench's s1_stress (pending, 1.0064 VDD at
