@@ -56,7 +56,7 @@ def values(bench, runs=RUNS):
 
 
 def case_figures(log):
-    """name -> value of every `name = number` line in a run's log; a garbled value is an error."""
+    """name -> value of every `name = number` line in a run's post.log (the post script's output); a garbled value is an error."""
     out = {}
     for line in Path(log).read_text().splitlines():
         m = FIGURE_LINE.match(line.strip())
@@ -100,10 +100,10 @@ def table(bench, runs=RUNS, config=CONFIG):
         folders = sorted((Path(runs) / bench / "spec" / bench).glob("*"))
         for corner in CORNERS:
             for folder in [f for f in folders if f.name.split("_vincm_")[0] == corner]:
-                figs = case_figures(folder / "run.log")
+                figs = case_figures(folder / "post.log")
                 absent = [c for c in cases if c not in figs]
                 if absent:
-                    raise CornersError(f"{folder}: no {', '.join(absent)} in run.log")
+                    raise CornersError(f"{folder}: no {', '.join(absent)} in post.log")
                 where = folder.name.replace("_vincm_", " vincm=")
                 lines.append(f"| {where} | " + " | ".join(f"{figs[c]:+.4f}" for c in cases) + " |")
     return lines

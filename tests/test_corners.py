@@ -47,11 +47,11 @@ def make_runs(tmp_path, cm=None, skip=None, garble=None):
             lines.append(f"vdd_step,{corner} vincm={vincm},0.01,% of FS,extracted")
             folder = spec / "steps_cm" / f"{corner}_vincm_{vincm}"
             folder.mkdir(parents=True)
-            log = ["ngspice noise", f"cm_step_pct = {value}", "vdd_step_pct = 0.01"]
+            log = ["steps.py output", f"cm_step_pct = {value}", "vdd_step_pct = 0.01"]
             log += [f"{c} = {-0.01 if 'fall' in c else 0.02}" for c in corners.CASES["steps_cm"]]
             if garble == (corner, vincm):
                 log[-1] = log[-1].replace("0.0", "0.x")
-            (folder / "run.log").write_text("\n".join(log) + "\n")
+            (folder / "post.log").write_text("\n".join(log) + "\n")
     (spec / "values.csv").write_text("\n".join(lines) + "\n")
     return runs, config
 

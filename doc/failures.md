@@ -560,12 +560,23 @@ core on, the core is its extraction unless a line says schematic.
   that sampled after each step were within 8 uV of their settled level (vincm 0.6).
 - Fix: measure/steps.py takes a step that lands in cycle k-1's phi2 as reaching readings k-1 and
   k and judges the worse; the settled reference is the last reading before the next step reaches
-  any, and it and the one before it must both come after the judged ones. The bench gives four
-  periods before each step that lands in mid-phi2 (16.5 us). Tests: a supply step's error on the
+  any, and it and the one before it must both come after the judged ones. Each step that lands in
+  mid-phi2 comes four periods after the step before it. Tests: a supply step's error on the
   reading it lands in, the worse of the two readings in both orders, a shift on the next step's
   first reading that leaves the step before at zero, and steps too close; the first script
   fails seven of the new tests.
-- Then (`signoff sim signoff/snesense.toml steps` at the five corners, both vincm): @STEPS@
+- The one bench then took 16.5 us. In the CI run of 494ab2b the steps runs started 16 minutes in
+  (after the locked rows' runs) and took 12 minutes, so at 16.5 us they would have ended near
+  minute 30 on their own. The rows now come from two benches, steps_cm and steps_vdd, 9.5 us
+  each on one shared test circuit (benches/steps.inc), whose runs go side by side.
+- Then (`make corners`, the corners table in doc/): cm_step at most 0.0037% and
+  vdd_step at most 0.0181% of FS, both at ss_hot (0.0015% and 0.0039% at ss_cold, under 0.001% at
+  tt and the ff corners). The worst cases are the common-mode step 100 ns before S3 opens and the
+  falling supply step in mid-phi2, read at the end of the phi2 it lands in. The rows run in CI at
+  ss_hot.
+- Seen in the same `make corners`: doc/corners.py looked for the per-case figures in each run's
+  run.log, ngspice's log; measure/steps.py prints them into post.log. Fixed, and its tests write
+  post.log.
 
 ### Repairs of the landed work
 - The model's offset had the wrong sign. Charge at X, Xp minus Xn, phi1 to phi2: -Cs vin + dq_inj
