@@ -106,8 +106,21 @@ def source_of(row, run):
     return circuit
 
 
+def open_rows(name, pending=ROOT / "signoff" / "pending"):
+    """Rows of configuration `name` that signoff/pending lists as open (keys NAME:spec:ROW)."""
+    if not Path(pending).is_file():
+        return set()
+    out = set()
+    for line in Path(pending).read_text().splitlines():
+        parts = line.split()[0].split(":") if line.strip() and not line.startswith("#") else []
+        if len(parts) == 3 and parts[0] == name and parts[1] == "spec":
+            out.add(parts[2])
+    return out
+
+
 def figure_table(name, run, keep=lambda row: True):
     verdict, items = read_report(run)
+    pending = open_rows(name)
     lines = ["| row | what | limit | figure | source | status |", "|---|---|---|---|---|---|"]
     for row in rows(CONFIGS[name]):
         if not keep(row):
@@ -115,6 +128,8 @@ def figure_table(name, run, keep=lambda row: True):
         status, text = items.get(row["name"], ("not run", "-"))
         if row.get("stretch"):
             status += " (stretch)"
+        if status == "fail" and row["name"] in pending:
+            status = "fail, open in signoff/pending"
         lines.append(f"| {row['name']} | {row.get('about', '')} | {limit_text(row)} | {text} | "
                      f"{source_of(row, run)} | {status} |")
     return verdict, lines

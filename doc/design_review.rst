@@ -184,8 +184,10 @@ unless a line names another; their figures are in the snesense datasheet, sectio
      - CI at 30 minutes could not hold with the new rows at five corners
      - medium
      - New rows at the corners that bind them, with the reason in the configuration, and at all
-       five in ``make corners``; reltol 1e-3 tried four ways and dropped, since the isolated
-       p-wells' diodes stop the power-up on some corners and samples: CI runs over 30 minutes, open
+       five in ``make corners``; the step rows from two short benches run side by side, and the
+       one long offset_factor run early. reltol 1e-3 tried five ways and dropped (the isolated
+       p-wells' diodes stop runs), KLU and 2 ns steps save nothing: CI takes 33.2 minutes on a
+       clean clone of 2cb575c, open
      - the clean-clone CI time (the README's section Sign-off); Design failures and attempts,
        section Run time and tolerance
    * - B5

@@ -83,3 +83,14 @@ def test_worst_settling_missing_fails(tmp_path):
     run = write_run(tmp_path, values="row,where,value,unit,netlist\ngain,tt,7.99,V/V,layout\n")
     with pytest.raises(ValueError):
         datasheet.worst_settling(run)
+
+
+def test_open_rows_from_pending(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# open rows\n"
+                       "snesense:spec:s1_stress  missed: 1.0071 VDD at ss_cold\n"
+                       "snesense_core:spec:core_a0  an example of another configuration\n"
+                       "snesense:faults  a key of another check\n")
+    assert datasheet.open_rows("snesense", pending) == {"s1_stress"}
+    assert datasheet.open_rows("snesense_core", pending) == {"core_a0"}
+    assert datasheet.open_rows("snesense", tmp_path / "none") == set()

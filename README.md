@@ -33,44 +33,60 @@ and the project's own, on transistor benches, the model and the logic, with the 
 extracted) and signoff/snesense_core.toml (kind analog: DRC, LVS and extraction of the drawn
 core, and one row on it). Its last line is the verdict, and only **SIGNOFF PASS** is signed off.
 
-The figures below come from `.ci/run` on a clean clone of commit bf47d93 (8 cores, empty HOME,
-28 minutes with other work on the machine). The commits after it change comments, documents,
-the datasheet generator, tests and the context lines of planted faults, and drop an unused
-parameter of the startup bench; `.ci/run` on clean clones of 30fc9d4 (25 minutes) and 3e8237f
-(24 minutes) printed the same verdicts and figures, and the datasheet is made from the run of
-3e8237f. Both configurations print **SIGNOFF PASS**: 37 of 37 rows of
-signoff/snesense.toml, with the three planted faults caught (S2's PMOS on the true phase by
-switch_s2, the VBPC triode device at its earlier width by ota_a0, TM_INJ one cycle early by
-sequencer_bench with 48 failed checks), and DRC, LVS (37 devices, 18 ports), extraction, core_a0
-and the LVS fault of signoff/snesense_core.toml. signoff/pending is empty. In every transistor
-bench but buffer and switches the core is its extraction (capacitance only) and the other cells
-are schematics with estimated wire loads; worst of the five corners and, where the row sweeps
-it, both input common modes.
+The figures below come from `.ci/run` on a clean clone of commit 2cb575c (8 cores, empty HOME,
+33 minutes with nothing else running: over CI's 30, see below). signoff/snesense_core.toml
+prints **SIGNOFF PASS** (DRC, LVS with 37 devices and 18 ports, extraction, core_a0 and the LVS
+fault). signoff/snesense.toml prints **SIGNOFF OPEN**: 44 of its 45 rows are met and the three
+planted faults are caught (S2's PMOS on the true phase by switch_s2, the VBPC triode device at
+its earlier width by ota_a0, TM_INJ one cycle early by sequencer_bench); the one row missed,
+s1_stress (1.0071 VDD at ss_cold), stands in signoff/pending with its reason, so this
+configuration is not signed off. In every transistor bench but buffer and switches the core is
+its extraction (capacitance only) and the other cells are schematics with estimated wire loads;
+worst of the five corners and, where the row sweeps it, both input common modes. The commit
+after it changes documents and the datasheet generator (a row open in signoff/pending reads as
+such) with its test; pytest passes on it.
 
 | row | limit | worst (where) |
 |---|---|---|
-| gain, V/V | 7.88 .. 8.12 | 7.966 (ss_hot, 1.0 V) to 8.009 (ss_cold, 0.6 V) |
-| settling to 0.1%, ns | <= 200 | 157 (ss_cold, 0.6 V) |
-| function, % of FS | <= 1.5 | 0.243 (ss_hot, 1.0 V); 0.063 at tt |
+| gain, V/V | 7.88 .. 8.12 | 7.965 (ss_hot, 1.0 V) to 7.992 (ff_cold) |
+| settling to 0.1%, ns | <= 200 | 158.5 (ss_cold, 0.6 V) |
+| function, % of FS | <= 1.5 | 0.247 (ss_hot, 1.0 V); 0.063 at tt |
 | output CM, V | 0.57 .. 0.63 | 0.593 (ff_hot) |
-| supply current, normal mode, uA | <= 600 (tt) | 378 |
-| offset, mean +- 3 sigma of 30 samples, mV | +-4.5 | -2.02 .. +1.95 |
-| test_match, mean +- 3 sigma of 30 samples, mV | +-0.8 | -0.45 .. +0.48 |
-| phase margin: differential, CM, buffer, deg | >= 60, 55, 60 | 87.5 (ff_hot), 62.6 (ss_cold), 63.2 (ff_hot) |
-| bias start-up, us | <= 20 | 2.83 (ff_hot) |
-| model agreement, points | <= 0.2 | 0.0037 (ss_cold) |
+| supply current, normal mode, uA | <= 600 (tt) | 406 |
+| offset, mean +- 3 sigma of 30 samples, mV | +-4.5 | -2.39 .. +2.66 |
+| test_match, mean +- 3 sigma of 30 samples, mV | +-0.8 | -0.36 .. +0.39 |
+| phase margin: differential, CM, buffer, deg | >= 60, 55, 60 | 87.5 (ff_hot), 62.5 (ss_cold), 63.2 (ff_hot) |
+| bias start-up, us | <= 20 | 3.56 (ff_hot) |
+| model agreement, points | <= 0.2 | 0.0070 (ss_cold) |
 | sequencer bench failures, reset unknowns | 0, 0 | 0, 0 |
 | flow: route violations; setup and hold slack slow, fast, ns | 0; >= 0 | 0; 3.659 / 0.407, 4.242 / 0.110 |
-| psrr at 1 MHz, dB (stretch) | >= 40 | 43.8 (tt, worst of 10 samples) |
-| noise, uV rms, an estimate (stretch) | <= 60 | 80.6 (ff_hot), 69.6 at tt: missed |
+| psrr at 1 MHz, dB (stretch) | >= 40 | 42.99 (tt, worst of 10 samples) |
+| noise, uV rms, an estimate (stretch) | <= 60 | 78.4 (ff_hot), 65.9 at tt: missed |
+| cm_step, vdd_step, % of FS (ss_hot) | <= 0.2 | 0.0037 (0.6 V), 0.0181 (1.0 V) |
+| cm_path, ns | <= 35 | 28.5 (ff_hot, 1.0 V) |
+| switch_s1, ns; S1's Ron over 0.6..1.0 V, Ohm | <= 25 | 1.19 (ss_hot); 167 (ff_cold) to 298 (ss_hot), spread <= 3.3% |
+| vcmi_os_phi1, vcmi_os_phi2, % | <= 26.4, 22.8 | 26.3, 14.8 (ff_hot) |
+| vcmi_z, Ohm; vcmi_idd, uA (tt) | <= 400; <= 40 | 319 (ff_hot); 36.8 |
+| s1_stress, of VDD | <= 1 | 1.0071 (ss_cold): missed, pending |
 
-Wall time of a bench run within that run (eight runs side by side, one ngspice thread each):
-channel 310 to 366 s (10 runs), model 208 to 231 s (5), offset 99 to 200 s (35), phases 113 to
-126 s (10), the flow bench 50 s; the other benches take seconds. `make crossings` (outside
-CI) last ran at commit cb3dc79, before the model and the sequencer; its table is the
-crossings table in doc/. Open, and judged by no row: the channel's response to a step of the input
-common mode (1.24% on the next sample at ss_cold), from VCMI's source impedance; the design
-failures document gives the runs and a first attempt.
+The other project rows (tm_gain, phases, ota_offset, offset_factor, ota_a0, regloop, switch_s2,
+switch_s6, rz_gm2, buffer_idd, buffer_offset) are met; the datasheet lists each. Wall time of a
+bench run within that run (eight runs side by side, one ngspice thread each): channel 253 to 291
+s (10 runs), offset 128 to 166 s (35), model 280 to 301 s (5), steps_cm and steps_vdd 387 to 404
+s (2 each), offset_factor 440 s, phases 104 to 146 s (10); the others take under two minutes.
+`make corners` runs the step rows at all five corners (the corners table in doc/), and `make
+crossings` the short benches, the headroom bench and the channel at the crossings of the ranges
+that the five corners leave out (the crossings table in doc/, made at commit b3d06de, before the
+configuration's rshunt, which moved none of the other rows of the CI run by a tenth of its
+margin).
+
+CI's time: `signoff run signoff/snesense.toml` took 29.4 minutes of it (its runs kept all eight
+cores busy), the planted faults 3.0 minutes and the rest under two. The bootstrapped S1s and the
+follower doubled the channel family's cost, and none of the attempts recorded in the design
+failures document (section Run time and tolerance, and the sections after it) brought the whole
+back under 30 minutes: reltol 1e-3 stops runs in the isolated p-wells' diodes, KLU and 2 ns
+steps saved nothing on the channel bench, and the schedule leaves no core idle. The bound stays
+open (design review, case B4).
 
 ## Use
 

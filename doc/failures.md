@@ -492,9 +492,18 @@ core on, the core is its extraction unless a line says schematic.
   so none of them saves time. In each stop the p-well's node was inside the rails (a save of cb,
   ct, g and x up to the stop): the trouble is the convergence of the kit's well diodes (one with
   n = 100, one with 500 kOhm of series resistance and no capacitance), not a forward junction.
+- Attempt 6: the solver and the step bound, on the first 2 us of the channel at ff_cold, vincm 0.6
+  (reltol 1e-4, rshunt 1e12, four runs side by side): 68.5 s of analysis as configured, 72.5 s
+  with KLU, 69.5 s with tmax 2 ns (5468 accepted time points against 6447) and 68.9 s with both.
+  Neither saves time: fewer, harder points.
+- Attempt 7: the schedule. offset_factor's run stands before the shorter rows, and the step rows
+  come from two 9.5 us benches instead of one of 16.5 us (sections below). The clean-clone
+  `.ci/run` of commit 2cb575c then took 33.2 min: signoff run of signoff/snesense.toml 29.4 min
+  with all eight cores busy from its first run to its last, the planted faults 3.0 min (their
+  switches runs two at a time), the rest 0.8 min. What is left is the simulation's own cost.
 - Result: the three benches stay at the configuration's reltol 1e-4 with the inputs up before
-  VDD, and CI runs over its 30 minutes (the README's section Sign-off gives the time). A cheaper
-  power-up of the isolated p-wells, or fewer of them, is left to the noise work, which resizes S1.
+  VDD, and CI runs over its 30 minutes (33.2 min; the README's section Sign-off). A cheaper
+  bootstrap to simulate, or fewer of them, is left to the noise work, which resizes S1.
 
 | bench, case | figure | reltol 1e-4 | reltol 1e-3 | a tenth of the margin |
 |---|---|---|---|---|
