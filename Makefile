@@ -14,7 +14,7 @@ CORNER ?= tt
 RUNDIR := build/signoff/snesense.sim.channel/spec/channel
 CROSS  := crossings/snesense_crossings.toml
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs
-CROSS_BENCHES := loop buffer startup phases ota regloop switches vcmi
+CROSS_BENCHES := loop buffer startup phases ota regloop switches switches_phi2 vcmi
 
 .PHONY: help setup run test pytest rules signoff sim gmid layout flow record datasheet crossings corners clean
 

@@ -17,8 +17,8 @@ from measure import channel as channel_measure  # noqa: E402
 from model import snesense_model as model  # noqa: E402
 
 TOP_CELL = ROOT / "cells" / "snesense.spice"
-STEP_CYCLES = (10, 11)        # judged cycles: -25 mV sampled, then +25 mV
-HELD_CYCLE = 9                # the cycle before, at the same -25 mV as the first judged one
+STEP_CYCLES = (6, 7)          # judged cycles: -25 mV sampled, then +25 mV
+HELD_CYCLE = 5                # the cycle before, at the same -25 mV as the first judged one
 HELD_SETTLED = 5e-4           # relative: the held and the first judged outputs agree within this
 STEP_LEVELS_V = (-0.025, 0.025)   # the model's inputs: the step of model_channel.sp
 CM_SETTLED_V = 5e-3           # the judged cycles' output CMs agree within this

@@ -20,8 +20,8 @@ RCMR vcmref_s vcmref 50
 VCLK clk_s 0 PULSE({vdd} 0 {tper/2} 1n 1n {tper/2-1n} {tper})
 RCLK clk_s clk 100
 
-* input: -25 mV, then +25 mV from mid-phi2 of cycle 10, 5 ns edge, 50 Ohm a side
-VDIF vdif 0 PWL(0 -25m {11*tper-150n} -25m {11*tper-145n} 25m)
+* input: -25 mV, then +25 mV from mid-phi2 of cycle 6, 5 ns edge, 50 Ohm a side
+VDIF vdif 0 PWL(0 -25m {7*tper-150n} -25m {7*tper-145n} 25m)
 BINP inp_s 0 V = {vincm} + 0.5*v(vdif)
 BINN inn_s 0 V = {vincm} - 0.5*v(vdif)
 RINP inp_s inp 50
@@ -40,12 +40,12 @@ CTSTN toutn 0 10p
 
 XDUT vdd 0 inp inn outp outn toutp toutn clk iref vcmref tm_ofs tm_inj buf_en snesense
 
-* a power-up from 0 V (uic), as in the channel bench; cycles 1 to 9 are the start: X's common
-* mode keeps about half its power-up error a cycle, which S1 turns into a gain error (+1.4% in
-* cycle 4, +0.03% in cycle 10 at ss_cold, vincm 0.6 V; this bench with saved nodes)
+* a power-up from 0 V (uic), as in the channel bench; cycles 1 to 5 are the start (cycles 1 to 9
+* while VCMI came from 36 kOhm, when X's common mode kept half its power-up error a cycle);
+* benches/model.py refuses a run whose cycles 5 and 6 differ by more than 0.05%
 .control
 save v(clk) v(outp) v(outn) v(inp) v(inn) i(vdd)
-tran 0.2n 6.01u 0 1n uic
+tran 0.2n 4.01u 0 1n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=8

@@ -1,4 +1,5 @@
-snesense switches: on-resistance of S1 (clocked), S2, S3 and S6, VCMI's source impedance, stress on S1's devices
+snesense switches: on-resistance of S1 (clocked) and S3, VCMI's source impedance, stress on S1's devices
+* S2 and S6, phi2's switches, are in the switches_phi2 bench
 .param vincm=0.8
 .param dlt=5m
 
@@ -23,7 +24,7 @@ VP2B ph2b_s 0 pulse(0 {vdd} 44.9n 1n 1n 248n 500n)
 RP2B ph2b_s ph2b 100
 
 * test levels: each switch gets dlt across it through 2 x 100 Ohm, its other end at the level
-* S1 at vincm and at 0.6..1.0 V; S2 at vincm; S6 over the output range, 0.45..0.75 V
+* S1 at vincm and at 0.6..1.0 V
 VL vl 0 {vincm}
 VLA vla vl {dlt}
 VL1 vl1 0 0.6
@@ -202,7 +203,8 @@ RDONB5 outnb5 vcmref 10Meg
 RDXPB5 xpb5 vcmi 10Meg
 RDXNB5 xnb5 vcmi 10Meg
 
-* copy C, phi2 held: S2 (bp to bn), S6p (cfp to OUTP), S6n (cfn to OUTN)
+* copy C, phi2 held, as in the switches_phi2 bench that measures S2 and S6 on it; here it is part of
+* VCMI's load, as when this bench measured them too (without it s1_stress reads 1.0061, not 1.0071)
 XNC vdd 0 inpc innc outpc outnc xpc xnc vcmi vcmref 0 vdd 0 vdd 0 0 vdd 0 vdd 0 vdd bpc bnc
 + cfpc cfnc snesense_scnet
 V2 vla m2 0
@@ -246,9 +248,8 @@ IZ 0 vcmib dc 0 ac 1
 .control
 set num_threads=1
 
-* S2, S3 and VCMI's level at the operating point
+* S3 and VCMI's level at the operating point
 op
-let s2_ron_ohm = (v(bpc) - v(bnc))/i(v2)
 let s3p = (v(xpl) - v(vcmib))/1u
 let s3n = (v(vcmib) - v(xnl))/1u
 let s3_ron_ohm = s3p
@@ -257,17 +258,6 @@ if s3n > s3_ron_ohm
 end
 let vcmi_v = v(vcmib)
 set p_op = $curplot
-
-* S6 over the output range
-dc vo 0.45 0.75 5m
-let ron6p = (v(cfpc) - v(outpc))/i(v6p)
-let ron6n = (v(cfnc) - v(outnc))/i(v6n)
-let s6_ron_ohm = vecmax(ron6p)
-if vecmax(ron6n) > s6_ron_ohm
-  let s6_ron_ohm = vecmax(ron6n)
-end
-let s6_tau_ns = s6_ron_ohm*0.5e-12*1e9
-set p_dc = $curplot
 
 * VCMI's source impedance, 1 kHz to 4.5 MHz
 ac dec 20 1k 4.5Meg
@@ -393,16 +383,13 @@ foreach p $pres
 end
 echo "switches: worst stress in $worst_dev"
 
-foreach f s2_ron_ohm s3_ron_ohm vcmi_v
+foreach f s3_ron_ohm vcmi_v
   let {$f} = {$p_op}.{$f}
-end
-foreach f s6_ron_ohm s6_tau_ns
-  let {$f} = {$p_dc}.{$f}
 end
 let r_vcmi_ohm = {$p_ac}.r_vcmi_ohm
 * the common-mode series path at the largest Cs planned, 12 pF a side
 let path_tau_ns = (s1_ron_ohm + s3_ron_ohm + 2*r_vcmi_ohm)*12e-12*1e9
 print s1p_ron_ohm s1nn_ron_ohm s1nt_ron_ohm s1_ron_ohm s1_tau_ns s1_ron_spread_pct s1_ron_min_ohm s1_ron_max_ohm s1_vgs_min_v
-print s3_ron_ohm vcmi_v r_vcmi_ohm path_tau_ns s1_stress_ratio s1_well_v s2_ron_ohm s6_ron_ohm s6_tau_ns
+print s3_ron_ohm vcmi_v r_vcmi_ohm path_tau_ns s1_stress_ratio s1_well_v
 .endc
 .end

@@ -16,7 +16,8 @@ CROSSINGS = {
     "ff_cold_wcs": "ff MOS, 1.32 V, 0 C, wcs passives",
     "ff_hot_wcs": "ff MOS, 1.32 V, 100 C, wcs passives",
 }
-BENCHES = ("loop", "buffer", "startup", "phases", "ota", "regloop", "switches", "vcmi", "channel")
+BENCHES = ("loop", "buffer", "startup", "phases", "ota", "regloop", "switches", "switches_phi2", "vcmi",
+           "channel")
 SAME = ("function_tt",)
 HEADROOM = ("tail_margin_v", "pair_margin_v", "vcmi_sink_margin_v", "vcmi_src_margin_v", "vcmi_v")
 

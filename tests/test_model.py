@@ -284,11 +284,16 @@ def write_channel(path, vouts, vins, cms, gain_step=None):
             f.write(" ".join(f"{x:.9e}" for x in r) + "\n")
 
 
+# cycles 0 .. N0-1 at -25 mV (the last of them the first judged one), then two at +25 mV
+N0 = bench.STEP_CYCLES[0] + 1
+N = N0 + 2
+
+
 def test_channel_gain_known(tmp_path):
     path = tmp_path / "model_channel.dat"
-    vins = [-0.025] * 11 + [0.025, 0.025]
-    vouts = [-0.2] * 11 + [0.1996, 0.1996]
-    write_channel(path, vouts, vins, [0.6] * 13)
+    vins = [-0.025] * N0 + [0.025, 0.025]
+    vouts = [-0.2] * N0 + [0.1996, 0.1996]
+    write_channel(path, vouts, vins, [0.6] * N)
     g, vin, vout, vocm = bench.channel_gain(path)
     assert g == pytest.approx((0.1996 + 0.2) / 0.05, rel=1e-6)
     assert vin == pytest.approx([-0.025, 0.025], rel=1e-6)
@@ -296,31 +301,32 @@ def test_channel_gain_known(tmp_path):
 
 def test_channel_gain_swapped_step(tmp_path):
     path = tmp_path / "model_channel.dat"
-    write_channel(path, [0.2] * 11 + [-0.1996] * 2, [0.025] * 11 + [-0.025] * 2, [0.6] * 13)
+    write_channel(path, [0.2] * N0 + [-0.1996] * 2, [0.025] * N0 + [-0.025] * 2, [0.6] * N)
     g, _, _, _ = bench.channel_gain(path)
     assert g == pytest.approx((0.1996 + 0.2) / 0.05, rel=1e-6)
-    write_channel(path, [-0.2] * 11 + [-0.1996] * 2, [0.025] * 11 + [-0.025] * 2, [0.6] * 13)
+    write_channel(path, [-0.2] * N0 + [-0.1996] * 2, [0.025] * N0 + [-0.025] * 2, [0.6] * N)
     g, _, _, _ = bench.channel_gain(path)
     assert g == pytest.approx(-0.008, rel=1e-6)
 
 
 def test_channel_gain_unsettled_cm_fails(tmp_path):
     path = tmp_path / "model_channel.dat"
-    write_channel(path, [-0.2] * 11 + [0.2] * 2, [-0.025] * 11 + [0.025] * 2,
-                  [0.7, 0.68, 0.66, 0.65, 0.64, 0.63, 0.63, 0.62, 0.62, 0.62, 0.62, 0.61, 0.6])
+    write_channel(path, [-0.2] * N0 + [0.2] * 2, [-0.025] * N0 + [0.025] * 2,
+                  [0.7 - 0.01 * k for k in range(N)])
     with pytest.raises(bench.BenchError):
         bench.channel_gain(path)
 
 
 def test_channel_gain_unsettled_start_fails(tmp_path):
     path = tmp_path / "model_channel.dat"
-    vins = [-0.025] * 11 + [0.025] * 2
-    vouts = [-0.2] * 9 + [-0.2002, -0.2] + [0.1996] * 2
-    write_channel(path, vouts, vins, [0.6] * 13)
+    vins = [-0.025] * N0 + [0.025] * 2
+    vouts = [-0.2] * N0 + [0.1996] * 2
+    vouts[bench.HELD_CYCLE] = -0.2002
+    write_channel(path, vouts, vins, [0.6] * N)
     with pytest.raises(bench.BenchError):
         bench.channel_gain(path)
-    vouts[9] = -0.20002
-    write_channel(path, vouts, vins, [0.6] * 13)
+    vouts[bench.HELD_CYCLE] = -0.20002
+    write_channel(path, vouts, vins, [0.6] * N)
     g, _, _, _ = bench.channel_gain(path)
     assert g == pytest.approx((0.1996 + 0.2) / 0.05, rel=1e-6)
 
