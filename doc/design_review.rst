@@ -152,8 +152,10 @@ unless a line names another; their figures are in the snesense datasheet, sectio
        8.0674 against 7.9860 at ss_cold, vincm 0.6 V (1.02 points)
      - medium
      - Step judged in cycles 10 and 11, and a run refused whose cycles 9 and 10 differ by more than
-       0.05% at the same input. The cause in the circuit, VCMI's source impedance, also gives a
-       1.24% error on the sample after a 30 mV input common-mode step at ss_cold: open
+       0.05% at the same input. The cause in the circuit, VCMI's source impedance, also gave a
+       1.24% error on the sample after a 30 mV input common-mode step at ss_cold; closed by the
+       follower on VCMI (B1), after which the step is judged in cycles 6 and 7 with the same
+       refusal on cycles 5 and 6
      - row model_agreement (benches/model.py); the runs in Design failures and attempts, section
        The model bench judged its step before the channel had settled
    * - B1
@@ -185,9 +187,10 @@ unless a line names another; their figures are in the snesense datasheet, sectio
      - medium
      - New rows at the corners that bind them, with the reason in the configuration, and at all
        five in ``make corners``; the step rows from two short benches run side by side, and the
-       one long offset_factor run early. reltol 1e-3 tried five ways and dropped (the isolated
-       p-wells' diodes stop runs), KLU and 2 ns steps save nothing: CI takes 33.2 minutes on a
-       clean clone of 2cb575c, open
+       one long offset_factor run early; S2 and S6 in their own short bench, which the planted S2
+       fault reruns alone; the model bench's channel 4 us. reltol 1e-3 tried five ways and
+       dropped (the isolated p-wells' diodes stop runs), KLU and 2 ns steps save nothing. CI
+       takes 27.5 minutes on a clean clone of 9228dd9
      - the clean-clone CI time (the README's section Sign-off); Design failures and attempts,
        section Run time and tolerance
    * - B5

@@ -33,18 +33,17 @@ and the project's own, on transistor benches, the model and the logic, with the 
 extracted) and signoff/snesense_core.toml (kind analog: DRC, LVS and extraction of the drawn
 core, and one row on it). Its last line is the verdict, and only **SIGNOFF PASS** is signed off.
 
-The figures below come from `.ci/run` on a clean clone of commit 2cb575c (8 cores, empty HOME,
-33 minutes with nothing else running: over CI's 30, see below). signoff/snesense_core.toml
-prints **SIGNOFF PASS** (DRC, LVS with 37 devices and 18 ports, extraction, core_a0 and the LVS
-fault). signoff/snesense.toml prints **SIGNOFF OPEN**: 44 of its 45 rows are met and the three
-planted faults are caught (S2's PMOS on the true phase by switch_s2, the VBPC triode device at
-its earlier width by ota_a0, TM_INJ one cycle early by sequencer_bench); the one row missed,
+The figures below come from `.ci/run` on a clean clone of commit 9228dd9 (8 cores, empty HOME,
+27.5 minutes with nothing else running). signoff/snesense_core.toml prints **SIGNOFF PASS**
+(DRC, LVS with 37 devices and 18 ports, extraction, core_a0 and the LVS fault).
+signoff/snesense.toml prints **SIGNOFF OPEN**: 44 of its 45 rows are met and the three planted
+faults are caught (S2's PMOS on the true phase by switch_s2, the VBPC triode device at its
+earlier width by ota_a0, TM_INJ one cycle early by sequencer_bench); the one row missed,
 s1_stress (1.0071 VDD at ss_cold), stands in signoff/pending with its reason, so this
 configuration is not signed off. In every transistor bench but buffer and switches the core is
 its extraction (capacitance only) and the other cells are schematics with estimated wire loads;
-worst of the five corners and, where the row sweeps it, both input common modes. The commit
-after it changes documents and the datasheet generator (a row open in signoff/pending reads as
-such) with its test; pytest passes on it.
+worst of the five corners and, where the row sweeps it, both input common modes. The commits
+after it change documents only.
 
 | row | limit | worst (where) |
 |---|---|---|
@@ -57,7 +56,7 @@ such) with its test; pytest passes on it.
 | test_match, mean +- 3 sigma of 30 samples, mV | +-0.8 | -0.36 .. +0.39 |
 | phase margin: differential, CM, buffer, deg | >= 60, 55, 60 | 87.5 (ff_hot), 62.5 (ss_cold), 63.2 (ff_hot) |
 | bias start-up, us | <= 20 | 3.56 (ff_hot) |
-| model agreement, points | <= 0.2 | 0.0070 (ss_cold) |
+| model agreement, points | <= 0.2 | 0.0071 (ss_cold) |
 | sequencer bench failures, reset unknowns | 0, 0 | 0, 0 |
 | flow: route violations; setup and hold slack slow, fast, ns | 0; >= 0 | 0; 3.659 / 0.407, 4.242 / 0.110 |
 | psrr at 1 MHz, dB (stretch) | >= 40 | 42.99 (tt, worst of 10 samples) |
@@ -71,22 +70,15 @@ such) with its test; pytest passes on it.
 
 The other project rows (tm_gain, phases, ota_offset, offset_factor, ota_a0, regloop, switch_s2,
 switch_s6, rz_gm2, buffer_idd, buffer_offset) are met; the datasheet lists each. Wall time of a
-bench run within that run (eight runs side by side, one ngspice thread each): channel 253 to 291
-s (10 runs), offset 128 to 166 s (35), model 280 to 301 s (5), steps_cm and steps_vdd 387 to 404
-s (2 each), offset_factor 440 s, phases 104 to 146 s (10); the others take under two minutes.
-`make corners` runs the step rows at all five corners (the corners table in doc/), and `make
-crossings` the short benches, the headroom bench and the channel at the crossings of the ranges
-that the five corners leave out (the crossings table in doc/, made at commit b3d06de, before the
-configuration's rshunt, which moved none of the other rows of the CI run by a tenth of its
-margin).
-
-CI's time: `signoff run signoff/snesense.toml` took 29.4 minutes of it (its runs kept all eight
-cores busy), the planted faults 3.0 minutes and the rest under two. The bootstrapped S1s and the
-follower doubled the channel family's cost, and none of the attempts recorded in the design
-failures document (section Run time and tolerance, and the sections after it) brought the whole
-back under 30 minutes: reltol 1e-3 stops runs in the isolated p-wells' diodes, KLU and 2 ns
-steps saved nothing on the channel bench, and the schedule leaves no core idle. The bound stays
-open (design review, case B4).
+bench run within that run (eight runs side by side, one ngspice thread each): channel 221 to 271
+s (10 runs), offset 122 to 167 s (35), model 173 to 204 s (5), steps_cm and steps_vdd 340 to 400
+s (2 each), offset_factor 392 s, phases 96 to 112 s (10), switches 28 to 32 s (10); the others
+take under a minute. signoff run of signoff/snesense.toml took 26.2 minutes of the 27.5, its
+planted faults 22 s. `make corners` runs the step rows at all five corners (the corners table in
+doc/), and `make crossings` the short benches, the headroom bench and the channel at the
+crossings of the ranges that the five corners leave out (the crossings table in doc/, made at
+commit b3d06de, before the configuration's rshunt, which moved none of the other rows of the CI
+run by a tenth of its margin, and before S2 and S6 moved to their own bench).
 
 ## Use
 

@@ -501,9 +501,12 @@ core on, the core is its extraction unless a line says schematic.
   `.ci/run` of commit 2cb575c then took 33.2 min: signoff run of signoff/snesense.toml 29.4 min
   with all eight cores busy from its first run to its last, the planted faults 3.0 min (their
   switches runs two at a time), the rest 0.8 min. What is left is the simulation's own cost.
+- Attempt 8: the planted S2 fault's bench and the model bench's channel (section Faults and the
+  model bench in the CI time). The clean-clone `.ci/run` of commit 9228dd9 then took 27.5 min:
+  signoff run of signoff/snesense.toml 26.2 min, its planted faults 22 s.
 - Result: the three benches stay at the configuration's reltol 1e-4 with the inputs up before
-  VDD, and CI runs over its 30 minutes (33.2 min; the README's section Sign-off). A cheaper
-  bootstrap to simulate, or fewer of them, is left to the noise work, which resizes S1.
+  VDD, and CI runs in 27.5 minutes (the README's section Sign-off). The noise work, which grows
+  Cs and resizes S1, adds to the same benches: its CI time is to be watched from its first run.
 
 | bench, case | figure | reltol 1e-4 | reltol 1e-3 | a tenth of the margin |
 |---|---|---|---|---|
@@ -518,6 +521,22 @@ core on, the core is its extraction unless a line says schematic.
 
   The 1e-4 column is the whole-run copy (channel, offset) and a 19 us steps run; the 1e-3 column
   is attempt 2 (steps with its inputs up before VDD).
+
+### Faults and the model bench in the CI time
+- Seen (clean-clone `.ci/run` of 2cb575c): the planted faults took 3.0 min, nearly all of it the
+  S2 fault's switches runs, two at a time, each clocking the twenty-one bootstrapped S1s for
+  three cycles (32 to 38 s), where the row the fault must move, switch_s2, needs one operating
+  point. The model bench's channel ran 6 us at each corner (280 to 301 s) to judge cycles 10 and
+  11, a margin set while VCMI came from 36 kOhm.
+- Fix: S2 and S6 in their own bench, switches_phi2, on copy C held in phi2 (its runs take a
+  second); with the fault patch its switch_s2 fails at 6 of 10 runs. Copy C stays in the
+  switches bench as part of VCMI's load: without it s1_stress read 1.0061 instead of 1.0071 at
+  ss_cold, with it 1.007119 as before (`signoff sim signoff/snesense.toml switches --corner
+  ss_cold,ss_hot`). The model bench judges cycles 6 and 7 (4 us), refusing a run whose cycles 5
+  and 6 differ by more than 0.05%; model_agreement then read 0.0071 points at ss_cold against
+  0.0070 (gain_error_diff_pct 0.00069, 0.0071, 0.0029, 0.00008, 0.00006 at tt, ss_cold, ss_hot,
+  ff_cold, ff_hot against 0.00068, 0.0070, 0.0027, 0.00005, 0.00005 at 6 us; `signoff sim
+  signoff/snesense.toml model` at the five corners on a copy of the tree).
 
 ### The planted S2 fault stopped the switches bench
 - Seen (clean-clone `.ci/run` of commit 494ab2b): the faults check failed. With the patch of S2's
