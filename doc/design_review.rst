@@ -166,8 +166,9 @@ unless a line names another; their figures are in the snesense datasheet, sectio
      - VCMI from a flipped voltage follower (217 to 319 Ohm to 4.5 MHz); the bound on the series
        path, (Ron_S1 + Ron_S3 + 2 R_VCMI) x 12 pF <= 35 ns
      - rows cm_path (benches/switches.sp, 19.4 to 28.5 ns), cm_step and vdd_step at ss_hot, where
-       they bind (benches/steps.sp, measure/steps.py, tests/test_steps_measure.py); all five
-       corners in the corners table in doc/ (``make corners``)
+       they bind (benches/steps_cm.sp and steps_vdd.sp, measure/steps.py,
+       tests/test_steps_measure.py); all five corners in the corners table in doc/
+       (``make corners``)
    * - B2
      - A step landing in phi1 is misread whatever VCMI does: 6% of FS 100 ns before S3 opens, with
        an ideal VCMI

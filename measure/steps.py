@@ -1,4 +1,4 @@
-"""Figures of the steps bench from its transient, steps.dat.
+"""Figures of the steps_cm and steps_vdd benches from their transient, steps.dat.
 
     python3 measure/steps.py [PATH]     (PATH default: $SIGNOFF_DIR/steps.dat)
 
@@ -159,7 +159,7 @@ def figures(d):
 
 
 def main(argv=None):
-    p = argparse.ArgumentParser(description="figures of the steps bench's transient")
+    p = argparse.ArgumentParser(description="figures of a steps_cm or steps_vdd transient")
     p.add_argument("path", nargs="?", help="steps.dat (default: $SIGNOFF_DIR/steps.dat)")
     a = p.parse_args(argv)
     path = Path(a.path) if a.path else Path(os.environ.get("SIGNOFF_DIR", ".")) / "steps.dat"

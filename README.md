@@ -43,7 +43,7 @@ s1_stress (1.0071 VDD at ss_cold), stands in signoff/pending with its reason, so
 configuration is not signed off. In every transistor bench but buffer and switches the core is
 its extraction (capacitance only) and the other cells are schematics with estimated wire loads;
 worst of the five corners and, where the row sweeps it, both input common modes. The commits
-after it change documents only.
+after it change documents and docstrings only.
 
 | row | limit | worst (where) |
 |---|---|---|
