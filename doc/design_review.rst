@@ -216,8 +216,9 @@ unless a line names another; their figures are in the snesense datasheet, sectio
      - medium
      - The deck compiles rtl/sequencer.sv into its run folder before the transient, and stops if it
        does not compile
-     - row tm_gain read from a run with TM_INJ a cycle early in the RTL and no build folder (Design
-       failures and attempts, section Repairs of the landed work)
+     - row tm_gain read 0.0061 mV from a direct ``signoff sim`` of the offset bench on a clean
+       clone with TM_INJ a cycle early in the RTL and no sequencer build (Design failures and
+       attempts, section Repairs of the landed work)
    * - L4
      - Two planted faults' headers said something false
      - low
@@ -257,6 +258,6 @@ unless a line names another; their figures are in the snesense datasheet, sectio
    * - V5
      - The steps bench cost ~19 minutes of CPU a run at reltol 1e-4
      - low
-     - Three periods before a step in phi1 and four before one in mid-phi2 (16.5 us); reltol 1e-3
-       dropped (B4)
+     - Three periods before a step in phi1 and four before one in mid-phi2, in two benches of
+       9.5 us (steps_cm, steps_vdd) that run side by side; reltol 1e-3 dropped (B4)
      - the clean-clone CI time; Design failures and attempts, section Run time and tolerance

@@ -13,11 +13,13 @@ The channel samples on the bottom plates of 4 pF capacitors while the top plates
 reaches the input only through (Cs+Cf+Cp)/Cs. Each sampling switch is a bootstrapped NMOS in an
 isolated p-well, whose resistance does not follow the input, and the top plates' common mode
 (VCMI) comes from a flipped voltage follower, so a step of the input common mode or of the
-supply leaves the next reading within 0.02% of full scale. The OTA is a folded cascode with a
-PMOS input pair and regulated NMOS cascodes, with a switched-capacitor CMFB; a wide-swing
-cascode bias generator, a phase generator of kit standard cells and two Miller test buffers
-complete it. The OTA with its CMFB is drawn (layout/core.py), and the benches that hold it
-simulate its extraction.
+supply leaves the next readings within 0.02% of full scale (0.0181% at worst, ss_hot; `make
+corners` at commit 5cd4f11, the corners table in doc/). The OTA is a folded cascode with a PMOS
+input pair and regulated NMOS cascodes, with a switched-capacitor CMFB; a wide-swing cascode
+bias generator, a phase generator of kit standard cells and two Miller test buffers complete it.
+The OTA with its CMFB is drawn (layout/core.py), and the benches that hold it simulate its
+extraction.
+
 A Python model of the channel takes its parameters from block simulations at each corner, and a
 SystemVerilog sequencer runs the test mode; it acts on transistors in the offset bench and goes
 through the kit's stock OpenROAD flow.

@@ -20,22 +20,22 @@ mismatch. Cs and Cf are the same unit cell, so the MIM's edge capacitance leaves
 
 Each S1 is a bootstrapped NMOS: in phi2 its 216 fF boot capacitor charges to VDD, and in phi1 it
 holds the gate at the input plus about 0.9 VDD. The main device and its gate pull-down sit in an
-isolated p-well tied to the capacitor's lower plate, which is the input in phi1, so the switch has
-no body effect and its resistance barely moves with the input (256 to 264 Ohm over 0.6 to 1.0 V
-at ss_cold). A common-mode step of the input or the supply then leaves little current in S1 at
-the sampling instant, and what is left meets two equal resistances. VCMI comes from a flipped
-voltage follower, so the top plates' common-mode charge returns through a few hundred ohms
-(the rows cm_path, cm_step and vdd_step).
+isolated p-well tied to the capacitor's lower plate, which is the input in phi1, so the switch
+has no body effect and its resistance barely moves with the input (256 to 264 Ohm over 0.6 to
+1.0 V at ss_cold; switches bench in the run named under Figures). A common-mode step of the
+input or the supply then leaves little current in S1 at the sampling instant, and what is left
+meets two equal resistances. VCMI comes from a flipped voltage follower, so the top plates'
+common-mode charge returns through a few hundred ohms (the rows cm_path, cm_step and vdd_step).
 
 The OTA is a folded cascode with a PMOS input pair (its common mode held low by S3 at VCMI),
 NMOS folding sinks split in a fixed half and a CMFB half, regulated NMOS cascodes (the lv NMOS
 gives gm ro of only 20 to 35) and PMOS cascode loads; its load compensates it. A
 switched-capacitor CMFB (Cc 50 fF, Cr 200 fF) compares the output CM with VCMREF. The bias
-generator derives every line from the 10 uA reference through mirrors, with no
-self-biased loop; VCMI is VDD less I R (an rppd) less a pair replica's Vsg, so the tail's Vsd
-is I R at any supply, copied onto VCMI by the follower (36.8 uA at tt). The phase generator is made of kit standard cells and retimes the mode
-bits on phi1's rise. The test buffers are two-stage Miller amplifiers with Rz near 1/gm2,
-powered down in normal mode.
+generator derives every line from the 10 uA reference through mirrors, with no self-biased loop;
+VCMI is VDD less I R (an rppd) less a pair replica's Vsg, so the tail's Vsd is I R at any
+supply, copied onto VCMI by the follower (36.8 uA at tt, row vcmi_idd under Figures). The phase
+generator is made of kit standard cells and retimes the mode bits on phi1's rise. The test
+buffers are two-stage Miller amplifiers with Rz near 1/gm2, powered down in normal mode.
 
 ```
             phi1 (sample), phi1e (early)           phi2 (amplify)
@@ -160,8 +160,9 @@ is one probe of the charge that S3 leaves on X, (Cs v_cs + Cf v_cf - Cp v_x)/Cs 
 (vn_phi1_q_uv), with Cs and Cp from an ac run of the same held network; the amplification
 phase's output noise, referred to the input by 1/8 (vn_phi2_uv), adds in power. Beside it the
 model's kT/C term at the same capacitances, sqrt(2 k T (Cs + Cf + Cp))/Cs (vn_ktc_model_uv).
-The probe reads 1.05 to 1.07 times the kT/C term with S1 an NMOS alone (1.10 to 1.19 with the
-earlier transmission gate, whose PMOS half the kit models with a thermal-noise factor of 1.85);
+The probe reads 1.05 to 1.07 times the kT/C term with S1 an NMOS alone (1.10 to 1.19 in the
+clean-clone run of 3e8237f, with the earlier transmission gate, whose PMOS half the kit models
+with a thermal-noise factor of 1.85);
 the rest of the excess is not split further. The bench holds each S1's boot capacitor at its
 charge in each phase (benches/held.inc), since an operating point leaves it uncharged. From the
 run named under Figures:

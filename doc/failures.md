@@ -462,10 +462,13 @@ core on, the core is its extraction unless a line says schematic.
   phi1 change instead. Then the noise bench reads cs_ff 4001.9 and 65.9 uV at tt (61.8 uV at
   ss_cold), below the 69.6 uV of the transmission-gate S1 (NMOS only, no PMOS excess noise).
 
-### Run time and tolerance (CI over its 30 minutes)
-- Seen: the bootstrapped switches and the follower slowed the channel family by about twice:
-  channel runs took 555 to 667 s and offset samples ~290 s at reltol 1e-4 (a whole `signoff run`
-  on a copy of the tree, eight runs side by side), and a 19 us steps run 20 minutes.
+### Run time and tolerance (CI and its 30 minutes)
+- Seen: channel runs took 555 to 667 s and offset samples ~290 s at reltol 1e-4 (a whole
+  `signoff run` on a copy of the tree, eight runs side by side, with other work on the machine),
+  and a 19 us steps run 20 minutes. The clean-clone runs later read 221 to 271 s a channel run and
+  122 to 167 s an offset sample (9228dd9), against 310 to 366 s and 99 to 200 s at bf47d93: the
+  bootstrapped switches and the follower cost little a run, and CI's added time came from the
+  new rows' benches and the planted faults.
 - Kept: the steps bench takes three cycles a step (15 us).
 - Attempt 1: reltol 1e-3 on the channel and steps benches as they were: the power-up stopped with
   "timestep too small" at 7.5 ns in the isolated p-well's diode (xs1p.xiso) at ss_cold, in the
@@ -491,9 +494,10 @@ core on, the core is its extraction unless a line says schematic.
   accepted, 3 min 40 s; reltol 3e-4 alone: 13736 accepted, 3 min 34 s, four runs side by side),
   so none of them saves time. In each stop the p-well's node was inside the rails (a save of cb,
   ct, g and x up to the stop): the trouble is the convergence of the kit's well diodes (one with
-  n = 100, one with 500 kOhm of series resistance and no capacitance), not a forward junction.
-- Attempt 6: the solver and the step bound, on the first 2 us of the channel at ff_cold, vincm 0.6
-  (reltol 1e-4, rshunt 1e12, four runs side by side): 68.5 s of analysis as configured, 72.5 s
+  n = 100, one with series resistance, 5e5 over its area factor, and no capacitance), not a
+  forward junction.
+- Attempt 6: the solver and the step bound, on the first 2 us of a copy of the channel deck at
+  ff_cold, vincm 0.6 (reltol 1e-4, rshunt 1e12, four runs side by side): 68.5 s of analysis as configured, 72.5 s
   with KLU, 69.5 s with tmax 2 ns (5468 accepted time points against 6447) and 68.9 s with both.
   Neither saves time: fewer, harder points.
 - Attempt 7: the schedule. offset_factor's run stands before the shorter rows, and the step rows
@@ -566,9 +570,11 @@ core on, the core is its extraction unless a line says schematic.
   14.5 us on a phase line; chgtol 1e-16 and trtol 1 ran the switches run through; rshunt 1e12 ran
   both through (the steps deck in 11 min, 50973 time points; the failing one reached 12 us in
   8 min).
-- Fix: rshunt=1e12 in the configuration's options, for every bench: 1 pA at 1 V from each node,
-  below the leakage of any junction here. The clean-clone CI run after it reads every row as the
-  run before it (the README's section Sign-off).
+- Fix: rshunt=1e12 in the configuration's options, for every bench: 1 pA at 1 V from each node.
+  Between the clean-clone CI runs of 494ab2b (without it) and 2cb575c (with it) no row but the
+  step rows, whose script changed, moved by a tenth of its margin; the largest moves were ota_a0
+  66.652 to 66.587 dB (a tenth of its margin 0.27), model_agreement 0.0075 to 0.0070 points and
+  psrr 42.999 to 42.985 dB.
 
 ### `make crossings` stopped at the first missed row
 - Seen: the target ran its benches under `set -e`, and signoff sim exits non-zero on a missed
@@ -620,6 +626,10 @@ core on, the core is its extraction unless a line says schematic.
 - The offset bench loaded a .vvp that only `make` built. It compiles rtl/sequencer.sv into its run
   folder before the transient (d_cosim loads the file at the transient's first step); a file that
   does not compile stops the run with iverilog's messages (a missing .vvp made d_cosim hang).
+  Check: a clean clone of 404aabf with the TM_INJ-one-cycle-early patch applied and no sequencer
+  build (`signoff sim signoff/snesense.toml offset --corner tt --samples 0`) read tm_gain
+  0.0061 mV against its 145.5 mV floor, the OFFSET reading already carrying the injected step
+  (149.6 mV): the changed RTL reached the direct run.
 - Two planted faults' headers said something false; they now say what the patch does and why
   the named check fails (S2's PMOS on PH2 also shorts the bottom plates in phi1; the sense line
   ends 1.2 um short and the SENN label lands on the SENP net).
