@@ -45,7 +45,8 @@ s1_stress (1.0071 VDD at ss_cold), stands in signoff/pending with its reason, so
 configuration is not signed off. In every transistor bench but buffer and switches the core is
 its extraction (capacitance only) and the other cells are schematics with estimated wire loads;
 worst of the five corners and, where the row sweeps it, both input common modes. The commits
-after it change documents and docstrings only.
+after it change documents, docstrings and comments only; `.ci/run` on a clean clone of eda90ef,
+after them, took 27.6 minutes and printed the same verdicts and figures.
 
 | row | limit | worst (where) |
 |---|---|---|
